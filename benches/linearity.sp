@@ -1,120 +1,134 @@
-* linearity: static INL and DNL of duidac in both ranges (DC, no trim)
+* linearity: static INL and DNL of duidac in both ranges (no trim)
 *
 * The 19 level stages are driven from static code sources through a 1 kOhm source impedance (F4): the
-* analog latches have no defined DC state, so they are left out here (duidac_an). Output into the
-* TIA's 1 kOhm held at 0.75 V, vcm = 0.75 V; reltol 1e-6, vntol 1e-9 (F9).
+* analog latches have no defined static state, so they are left out here (duidac_an). Output into the
+* TIA's 1 kOhm held at 0.75 V, vcm = 0.75 V.
 *
 * Method: every unit is always on, and both drains of every switch pair sit at 0.75 V, so each cell
 * gives the output its on-current a_k when steered there and its switch's off-leakage b_k when not,
-* whatever the other cells do. One DC sweep per range steps a code index through codes 0 and 255
-* (every cell off, then on) and two check codes, 127 and 128, and records the output current and the
-* drain current of each cell's output switch. tools/linearity.py builds the 256 codes as
-* I(c) = sum over cells of (a_k if cell k is on in c, else b_k), takes INL and DNL from the end points,
-* and fails the run when a measured code (0, 255, 127, 128) differs from that sum by more than 0.02 LSB.
-* A sweep of all 256 codes was tried first: each code step cost about 600 Newton iterations with gmin
-* stepping (6 s a code, 50 min a run), far over the bench's CPU budget (F9).
+* whatever the other cells do. In each range one transient powers the DAC up from 0 V (10 us supply
+* ramp, reference present), holds code 0 until 150.5 us, then codes 255, 127 and 128 for 10 us each
+* (code index k = 0, 1, 2, 3 through 20 ns ramps). It records the output current, the dump node and the
+* drain current of each cell's output switch; tools/linearity.py reads each code at the end of its hold,
+* builds the 256 codes from the cells as I(c) = sum of (a_k if cell k is on in c, else b_k), takes INL and
+* DNL from the end points, and fails the run when a measured code (0, 255, 127, 128) differs from that
+* sum by more than 0.02 LSB, when the dump node is more than 10 mV from vcm, or when the full scale is
+* more than 10 % from nominal.
+* Every code is reached through the circuit's own start-up and steering. A DC sweep was used before:
+* ngspice restarts each DC analysis from junction initialisation, its code steps needed gmin stepping,
+* and in some mismatch samples that stepping converged to a wrong state (doc/failures.md).
+* reltol 1e-5: a run at 1e-6 read the same DNL and INL within 0.0001 LSB (slow_cold). KLU factors
+* the matrix; the code edges are 20 ns, since 2 us ramps through the level stages stopped a slow_cold
+* sample with "timestep too small" (doc/failures.md).
 
 .include ../spice/duidac_core.sp
 
-Vsup vsup 0 {vdd}
+* supplies and reference: the DAC powers up from 0 V, the reference is present throughout
+Vsup vsup 0 PWL(0 0 10u {vdd})
 Rsup vsup vdd 1  $ supply source impedance
 Vrsup vrsup 0 {vdd}  $ the reference's own supply (iref is the bench's)
 Iref vrsup iref dc 1u  $ 1 uA into the iref pin
 Rref vrsup iref 10g  $ its output impedance (a cascoded source)
 Vrng rngs 0 {vdd}  $ range select: vdd = high range (16 uA), 0 = low range (4 uA)
 Rrng rngs rng 1k
-Vvcm vcms 0 0.75
-Rvcm vcms vcm 1k  $ TIA common-mode output impedance
-Vio iom iout 0  $ output (sink) current, read through a zero-volt source: positive into the pin
-Rtia iom tia 1k  $ TIA input
-Vtia tia 0 0.75
-Vk k 0 0  $ code index: 0, 1, 2, 3 = codes 0, 255, 127, 128
 
-Bq1 qs1 0 V = {vdd}*((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5) + (abs(v(k)-3)<0.5))
-Bqb1 qbs1 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5) + (abs(v(k)-3)<0.5)))
+* TIA: common mode and input held at 0.75 V through 1 kOhm
+Vvcm vcms 0 0.75
+Rvcm vcms vcm 1k
+Vio iom iout 0  $ output (sink) current, read through a zero-volt source: positive into the pin
+Rtia iom tia 1k
+Vtia tia 0 0.75
+
+* code index k: 0, 1, 2, 3 = codes 0, 255, 127, 128; each cell's drive follows its state in those codes
+Vk k 0 PWL(0 0 150.5u 0 150.52u 1 160.5u 1 160.52u 2 170.5u 2 170.52u 3)
+Bq1 qs1 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,1, 3,1)
+Bqb1 qbs1 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,1, 3,1))
 Rq1 qs1 q1 1k
 Rqb1 qbs1 qb1 1k
-Bq2 qs2 0 V = {vdd}*((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5) + (abs(v(k)-3)<0.5))
-Bqb2 qbs2 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5) + (abs(v(k)-3)<0.5)))
+Bq2 qs2 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,1, 3,1)
+Bqb2 qbs2 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,1, 3,1))
 Rq2 qs2 q2 1k
 Rqb2 qbs2 qb2 1k
-Bq3 qs3 0 V = {vdd}*((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5) + (abs(v(k)-3)<0.5))
-Bqb3 qbs3 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5) + (abs(v(k)-3)<0.5)))
+Bq3 qs3 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,1, 3,1)
+Bqb3 qbs3 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,1, 3,1))
 Rq3 qs3 q3 1k
 Rqb3 qbs3 qb3 1k
-Bq4 qs4 0 V = {vdd}*((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5) + (abs(v(k)-3)<0.5))
-Bqb4 qbs4 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5) + (abs(v(k)-3)<0.5)))
+Bq4 qs4 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,1, 3,1)
+Bqb4 qbs4 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,1, 3,1))
 Rq4 qs4 q4 1k
 Rqb4 qbs4 qb4 1k
-Bq5 qs5 0 V = {vdd}*((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5) + (abs(v(k)-3)<0.5))
-Bqb5 qbs5 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5) + (abs(v(k)-3)<0.5)))
+Bq5 qs5 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,1, 3,1)
+Bqb5 qbs5 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,1, 3,1))
 Rq5 qs5 q5 1k
 Rqb5 qbs5 qb5 1k
-Bq6 qs6 0 V = {vdd}*((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5) + (abs(v(k)-3)<0.5))
-Bqb6 qbs6 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5) + (abs(v(k)-3)<0.5)))
+Bq6 qs6 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,1, 3,1)
+Bqb6 qbs6 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,1, 3,1))
 Rq6 qs6 q6 1k
 Rqb6 qbs6 qb6 1k
-Bq7 qs7 0 V = {vdd}*((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5) + (abs(v(k)-3)<0.5))
-Bqb7 qbs7 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5) + (abs(v(k)-3)<0.5)))
+Bq7 qs7 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,1, 3,1)
+Bqb7 qbs7 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,1, 3,1))
 Rq7 qs7 q7 1k
 Rqb7 qbs7 qb7 1k
-Bq8 qs8 0 V = {vdd}*((abs(v(k)-1)<0.5) + (abs(v(k)-3)<0.5))
-Bqb8 qbs8 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5) + (abs(v(k)-3)<0.5)))
+Bq8 qs8 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,0, 3,1)
+Bqb8 qbs8 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,0, 3,1))
 Rq8 qs8 q8 1k
 Rqb8 qbs8 qb8 1k
-Bq9 qs9 0 V = {vdd}*((abs(v(k)-1)<0.5))
-Bqb9 qbs9 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5)))
+Bq9 qs9 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,0, 3,0)
+Bqb9 qbs9 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,0, 3,0))
 Rq9 qs9 q9 1k
 Rqb9 qbs9 qb9 1k
-Bq10 qs10 0 V = {vdd}*((abs(v(k)-1)<0.5))
-Bqb10 qbs10 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5)))
+Bq10 qs10 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,0, 3,0)
+Bqb10 qbs10 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,0, 3,0))
 Rq10 qs10 q10 1k
 Rqb10 qbs10 qb10 1k
-Bq11 qs11 0 V = {vdd}*((abs(v(k)-1)<0.5))
-Bqb11 qbs11 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5)))
+Bq11 qs11 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,0, 3,0)
+Bqb11 qbs11 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,0, 3,0))
 Rq11 qs11 q11 1k
 Rqb11 qbs11 qb11 1k
-Bq12 qs12 0 V = {vdd}*((abs(v(k)-1)<0.5))
-Bqb12 qbs12 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5)))
+Bq12 qs12 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,0, 3,0)
+Bqb12 qbs12 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,0, 3,0))
 Rq12 qs12 q12 1k
 Rqb12 qbs12 qb12 1k
-Bq13 qs13 0 V = {vdd}*((abs(v(k)-1)<0.5))
-Bqb13 qbs13 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5)))
+Bq13 qs13 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,0, 3,0)
+Bqb13 qbs13 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,0, 3,0))
 Rq13 qs13 q13 1k
 Rqb13 qbs13 qb13 1k
-Bq14 qs14 0 V = {vdd}*((abs(v(k)-1)<0.5))
-Bqb14 qbs14 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5)))
+Bq14 qs14 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,0, 3,0)
+Bqb14 qbs14 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,0, 3,0))
 Rq14 qs14 q14 1k
 Rqb14 qbs14 qb14 1k
-Bq15 qs15 0 V = {vdd}*((abs(v(k)-1)<0.5))
-Bqb15 qbs15 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5)))
+Bq15 qs15 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,0, 3,0)
+Bqb15 qbs15 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,0, 3,0))
 Rq15 qs15 q15 1k
 Rqb15 qbs15 qb15 1k
-Bq16 qs16 0 V = {vdd}*((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5))
-Bqb16 qbs16 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5)))
+Bq16 qs16 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,1, 3,0)
+Bqb16 qbs16 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,1, 3,0))
 Rq16 qs16 q16 1k
 Rqb16 qbs16 qb16 1k
-Bq17 qs17 0 V = {vdd}*((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5))
-Bqb17 qbs17 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5)))
+Bq17 qs17 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,1, 3,0)
+Bqb17 qbs17 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,1, 3,0))
 Rq17 qs17 q17 1k
 Rqb17 qbs17 qb17 1k
-Bq18 qs18 0 V = {vdd}*((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5))
-Bqb18 qbs18 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5)))
+Bq18 qs18 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,1, 3,0)
+Bqb18 qbs18 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,1, 3,0))
 Rq18 qs18 q18 1k
 Rqb18 qbs18 qb18 1k
-Bq19 qs19 0 V = {vdd}*((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5))
-Bqb19 qbs19 0 V = {vdd}*(1 - ((abs(v(k)-1)<0.5) + (abs(v(k)-2)<0.5)))
+Bq19 qs19 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,1, 3,0)
+Bqb19 qbs19 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,1, 3,0))
 Rq19 qs19 q19 1k
 Rqb19 qbs19 qb19 1k
 
 XDUT vdd 0 iref vcm rng q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18 qb19 iout dump duidac_an
 
-.option reltol=1e-6 vntol=1e-9
+.option reltol=1e-5 method=gear klu
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vio) @n.xdut.xarr.xc1.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc2.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc3.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc4.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc5.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc6.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc7.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc8.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc9.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc10.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc11.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc12.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc13.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc14.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc15.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc16.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc17.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc18.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc19.xmp.nsg13_lv_nmos[ids]
-dc vk 0 3 1
+
+* high range
+save v(k) i(vio) v(dump) @n.xdut.xarr.xc1.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc2.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc3.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc4.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc5.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc6.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc7.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc8.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc9.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc10.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc11.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc12.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc13.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc14.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc15.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc16.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc17.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc18.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc19.xmp.nsg13_lv_nmos[ids]
+tran 0.5u 180u 0 1u uic
+linearize
 let iout = i(vio)
 let cell1 = @n.xdut.xarr.xc1.xmp.nsg13_lv_nmos[ids]
 let cell2 = @n.xdut.xarr.xc2.xmp.nsg13_lv_nmos[ids]
@@ -135,9 +149,13 @@ let cell16 = @n.xdut.xarr.xc16.xmp.nsg13_lv_nmos[ids]
 let cell17 = @n.xdut.xarr.xc17.xmp.nsg13_lv_nmos[ids]
 let cell18 = @n.xdut.xarr.xc18.xmp.nsg13_lv_nmos[ids]
 let cell19 = @n.xdut.xarr.xc19.xmp.nsg13_lv_nmos[ids]
-wrdata lin_high.dat iout cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 cell19
+wrdata lin_high.dat v(k) iout v(dump) cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 cell19
+
+* low range
 alter vrng dc=0
-dc vk 0 3 1
+save v(k) i(vio) v(dump) @n.xdut.xarr.xc1.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc2.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc3.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc4.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc5.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc6.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc7.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc8.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc9.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc10.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc11.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc12.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc13.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc14.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc15.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc16.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc17.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc18.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc19.xmp.nsg13_lv_nmos[ids]
+tran 0.5u 180u 0 1u uic
+linearize
 let iout = i(vio)
 let cell1 = @n.xdut.xarr.xc1.xmp.nsg13_lv_nmos[ids]
 let cell2 = @n.xdut.xarr.xc2.xmp.nsg13_lv_nmos[ids]
@@ -158,6 +176,6 @@ let cell16 = @n.xdut.xarr.xc16.xmp.nsg13_lv_nmos[ids]
 let cell17 = @n.xdut.xarr.xc17.xmp.nsg13_lv_nmos[ids]
 let cell18 = @n.xdut.xarr.xc18.xmp.nsg13_lv_nmos[ids]
 let cell19 = @n.xdut.xarr.xc19.xmp.nsg13_lv_nmos[ids]
-wrdata lin_low.dat iout cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 cell19
+wrdata lin_low.dat v(k) iout v(dump) cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 cell19
 .endc
 .end

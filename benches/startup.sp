@@ -1,6 +1,6 @@
 * startup: start-up of duidac from a 10 us supply ramp, reference present, logic in reset; whole DAC with its logic
 *
-* duidac_core with its logic in co-simulation, as the top bench (benches/top.sp). Output into the TIA's
+* duidac_core with its logic in co-simulation, as the top bench (benches/top_rig.inc). Output into the TIA's
 * 1 kOhm and 5 pF held at 0.75 V, vcm = 0.75 V through 1 kOhm; iref (1 uA) from its own supply, present
 * throughout. Three power cycles in one transient, 150 us apart; in each, the supply (and the logic's own
 * supply, the same rail) ramps from 0 to vdd in 10 us, rst_n is held low until 2 us after the ramp, and
@@ -21,8 +21,9 @@
 * under 10 mV; t_ready_us is the worst case. It also prints the largest output current between the end of
 * each ramp and that case's first falling clock edge (code 0 in reset: F10). startup_nodes.dat keeps the
 * pin current, vbn and vdrvh for inspection by hand (the power-down state); no tool reads it.
-* set xtrtol=7: ngspice otherwise lowers trtol from its default 7 to 1 for the whole circuit when XSPICE
-* devices are present; the default truncation control takes about a third fewer time points here.
+* set xtrtol=3: ngspice otherwise lowers trtol from its default 7 to 1 for the whole circuit when XSPICE
+* devices are present. 7 stopped this deck with "timestep too small" at a falling clock edge (ss,
+* 1.08 V, 85 C), and the top bench at slow_cold from 5 up; 3 runs there (doc/failures.md).
 * klu: with ngspice's default sparse solver a fast_hot run of the settle bench spent 141 of its 246 CPU
 * seconds factoring the matrix (23 ms an iteration against 1.2 ms at tt); KLU took 3 s for the same run,
 * with the same figures.
@@ -61,7 +62,7 @@ XDUT vdd 0 iref vcm rngq clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t1
 
 .option method=gear reltol=1e-4 klu
 .control
-set xtrtol=7
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save v(vsup) v(clk) i(vrl) v(xdut.dump) v(vcm) i(vio) v(xdut.xan.vbn) v(xdut.xan.vdrvh)

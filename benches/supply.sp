@@ -1,6 +1,6 @@
 * supply: supply current of duidac less the current it steers, per code, high range, 1 MHz clock
 *
-* duidac_core with its logic in co-simulation, as the top bench (benches/top.sp). Codes
+* duidac_core with its logic in co-simulation, as the top bench (benches/top_rig.inc). Codes
 * (benches/cosim/supply.hex): entry 0 = high range, code 0, registered at 2 us; the clock stops until 80 us
 * (range change from the reset state); entries 1 to 36 = 36 codes in ascending order at 1 MHz: every bit
 * alone and every MSB carry (16k-1 -> 16k), the transitions that switch the most latches, level stages and
@@ -29,7 +29,7 @@ Rtia iom tia 1k  $ TIA input: 1 kOhm and 5 pF held at 0.75 V
 Ctia iom 0 5p
 Vtia tia 0 0.75
 
-* clock: one pulse to register the range, then 256 pulses at 1 MHz from 80 us (5 ns edges); through 1 kOhm
+* clock: one pulse to register the range, then 36 pulses at 1 MHz from 80 us (5 ns edges); through 1 kOhm
 Vck1 ck1 0 PULSE(0 {vdd} 2u 5n 5n 495n 1u 1)
 Vck2 cks ck1 PULSE(0 {vdd} 80u 5n 5n 495n 1u 36)
 Rck cks clk 1k

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Main-function error of duidac from the top bench's transient (benches/top.sp).
+"""Main-function error of duidac from the top bench's transients (benches/top.sh).
 
-Inputs: the code sequence (benches/cosim/top.hex: one entry a rising clock edge after reset, three hex
-digits, bit 8 = rng, bits 7:0 = code) and the bench's wrdata file (wr_singlescale, wr_vecnames: a header,
-then time, v(clk), output current, one line a time point).
+Inputs: one or more runs, each a code sequence (benches/cosim/top_*.hex: one entry a rising clock edge
+after reset, three hex digits, bit 8 = rng, bits 7:0 = code) and that run's wrdata file (wr_singlescale,
+wr_vecnames: a header, then time, v(clk), output current, one line a time point). Each run is judged on
+its own, against its own end points, and the figures are the worst over all runs.
 
 Timing: the logic registers entry j at the (j+1)-th rising clock edge after reset, and the analog latches
 take it at the falling edge that follows; the range (rngq) changes at the rising edge itself. The output
@@ -68,18 +69,34 @@ def _settle_time(times, current, start, end, band):
     return last - start
 
 
+def analyse_runs(runs):
+    """Worst error, LSB of each range and every settling time over several (entries, wave) runs.
+
+    A range's LSB is taken from the run that holds the most entries in that range."""
+    worst, lsbs, settle, counts = 0.0, {}, [], {}
+    for entries, wave in runs:
+        run_worst, run_lsbs, run_settle = analyse(entries, *wave)
+        worst = max(worst, run_worst)
+        settle += run_settle
+        for rng, lsb in run_lsbs.items():
+            count = sum(1 for r, _ in entries if r == rng)
+            if count > counts.get(rng, 0):
+                counts[rng], lsbs[rng] = count, lsb
+    return worst, lsbs, settle
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: fn_error.py CODES.hex WAVE.dat", file=sys.stderr)
+    if not argv or len(argv) % 2:
+        print("usage: fn_error.py CODES.hex WAVE.dat [CODES.hex WAVE.dat ...]", file=sys.stderr)
         return 2
     try:
-        entries = read_codes(argv[0])
-        worst, lsbs, settle = analyse(entries, *read_wave(argv[1]))
+        runs = [(read_codes(argv[i]), read_wave(argv[i + 1])) for i in range(0, len(argv), 2)]
+        worst, lsbs, settle = analyse_runs(runs)
     except ValueError as error:
         print(f"fn_error: error: {error}", file=sys.stderr)
         return 1
     print(f"fn_err_lsb = {worst:.6f}")
-    for rng, lsb in lsbs.items():
+    for rng, lsb in sorted(lsbs.items()):
         print(f"lsb_{'high' if rng else 'low'}_na = {lsb * 1e9:.6f}")
     if settle:
         print(f"range_settle_us = {max(settle) * 1e6:.3f}")

@@ -10,11 +10,12 @@ import fn_error as fe
 PERIOD = 1e-6
 
 
-def make(folder, entries, current_of, wait_after=(), settle=None, name="w.dat", garble=None, vdd=1.2):
+def make(folder, entries, current_of, wait_after=(), settle=None, name="w.dat", garble=None, vdd=1.2,
+         hexname="codes.hex"):
     """Write a code file and a waveform: rising edge of entry j at t_j, falling edge 0.5 us later; the clock
     stops for 40 us after each entry index in wait_after. current_of(rng, code) is the settled output; after
     a range change the output approaches it exponentially with time constant settle (s)."""
-    hexpath = os.path.join(folder, "codes.hex")
+    hexpath = os.path.join(folder, hexname)
     with open(hexpath, "w") as stream:
         stream.write("// test codes\n" + "\n".join(f"{rng << 8 | code:03X}" for rng, code in entries) + "\n")
     rises, t = [], 2e-6
@@ -115,6 +116,46 @@ class Known(unittest.TestCase):
             return out
         _, _, settle = self.run_it(entries, ideal, wait_after=(0, 2), settle=5e-6, garble=garble)
         self.assertLess(max(settle) * 1e6, 30.0)
+
+
+class Runs(unittest.TestCase):
+    """Several runs (the top bench's high-range and low-range halves), each against its own end points."""
+
+    def setUp(self):
+        self.dir = tempfile.mkdtemp()
+
+    def two_runs(self, error_in_second):
+        high = [(1, c) for c in SET]
+        low = [(1, 255), (1, 0), (0, 255)] + [(0, c) for c in SET]
+
+        def bent(rng, code):
+            return ideal(rng, code) + (0.3 * LSB[rng] if (rng, code) == (0, 15) else 0.0)
+        first = make(self.dir, high, ideal, wait_after=(0,), name="high.dat", hexname="high.hex")
+        second = make(self.dir, low, bent if error_in_second else ideal, wait_after=(0, 2), name="low.dat",
+                      hexname="low.hex")
+        return first, second
+
+    def figures(self, runs):
+        return fe.analyse_runs([(fe.read_codes(h), fe.read_wave(w)) for h, w in runs])
+
+    def test_worst_over_runs_both_orders(self):
+        first, second = self.two_runs(error_in_second=True)
+        for runs in ([first, second], [second, first]):
+            worst, _, _ = self.figures(runs)
+            self.assertAlmostEqual(worst, 0.3, delta=0.001)
+
+    def test_clean_runs_read_zero(self):
+        worst, lsbs, settle = self.figures(self.two_runs(error_in_second=False))
+        self.assertLess(worst, 1e-6)
+        self.assertAlmostEqual(lsbs[1] / LSB[1], 1, delta=1e-6)
+        self.assertAlmostEqual(lsbs[0] / LSB[0], 1, delta=1e-6)
+        self.assertEqual(len(settle), 3)   # reset to high in both runs, high to low in the second
+
+    def test_command_line_pairs(self):
+        first, second = self.two_runs(error_in_second=True)
+        self.assertEqual(fe.main([*first, *second]), 0)
+        self.assertEqual(fe.main([*first, second[0]]), 2)
+        self.assertNotEqual(fe.main([*first, second[0], first[1] + ".none"]), 0)
 
 
 class MustFail(unittest.TestCase):

@@ -9,13 +9,20 @@ import linearity as lin
 LSB = 62.5e-9
 
 
-def sweep_file(folder, cells_on_current, leak=0.0, name="lin.dat", garble=None):
-    """A file as the bench writes it: header, then for codes 0, 255, 127, 128 the output current and the
-    output-switch current of each cell (on-current when the code turns the cell on, else leak)."""
-    lines = ["v-sweep iout " + " ".join(f"cell{k}" for k in range(1, 20))]
-    for index, code in enumerate(lin.CODES):
-        cells = [cells_on_current[k - 1] if k in lin.cells_on(code) else leak for k in range(1, 20)]
-        lines.append(" ".join(f"{v:.12e}" for v in [index, sum(cells)] + cells))
+def sweep_file(folder, cells_on_current, leak=0.0, name="lin.dat", garble=None, dump=0.75):
+    """A file as the bench writes it: header, then time points: the start-up (code index 0, output and
+    dump far from their final values), the end of the code-0 hold, and for codes 255, 127, 128 a point on
+    the ramp (fractional index) and the end of the hold, each with the output current, the dump node and
+    the output-switch current of each cell (on-current when the code turns the cell on, else leak)."""
+    def row(time, index, code, scale=1.0, node=dump):
+        cells = [scale * (cells_on_current[k - 1] if k in lin.cells_on(code) else leak) for k in range(1, 20)]
+        return " ".join(f"{v:.12e}" for v in [time, index, sum(cells), node] + cells)
+    lines = ["time v(k) iout v(dump) " + " ".join(f"cell{k}" for k in range(1, 20))]
+    lines += [row(t * 1e-6, 0, 0, 0.3, 0.2) for t in (0, 5, 10, 50)]
+    lines.append(row(150.5e-6, 0, 0))
+    for index, code in enumerate(lin.CODES[1:], 1):
+        lines.append(row((140.51 + 10 * index) * 1e-6, index - 0.5, code, 0.7))
+        lines.append(row((150.5 + 10 * index) * 1e-6, index, code))
     if garble:
         lines = garble(lines)
     path = os.path.join(folder, name)
@@ -33,36 +40,36 @@ class Known(unittest.TestCase):
         self.dir = tempfile.mkdtemp()
 
     def figures(self, path):
-        return dict((line.split(" = ")[0], float(line.split(" = ")[1])) for line in lin.report("x", path))
+        return dict((line.split(" = ")[0], float(line.split(" = ")[1])) for line in lin.report("high", path))
 
     def test_ideal_is_zero(self):
         fig = self.figures(sweep_file(self.dir, ideal()))
-        self.assertAlmostEqual(fig["dnl_x_lsb"], 0, places=9)
-        self.assertAlmostEqual(fig["inl_x_lsb"], 0, places=9)
-        self.assertAlmostEqual(fig["lsb_x_na"], 62.5, places=6)
-        self.assertAlmostEqual(fig["fs_x_ua"], 255 * 62.5e-3, places=6)
+        self.assertAlmostEqual(fig["dnl_high_lsb"], 0, places=9)
+        self.assertAlmostEqual(fig["inl_high_lsb"], 0, places=9)
+        self.assertAlmostEqual(fig["lsb_high_na"], 62.5, places=6)
+        self.assertAlmostEqual(fig["fs_high_ua"], 255 * 62.5e-3, places=6)
 
     def test_msb_of_17_units_reads_dnl_plus_one(self):
         # one MSB cell of 17 units: the 15 -> 16 step is 2 units, and the end-point LSB is 256/255 units
         cells = ideal()
         cells[0] = 17 * LSB
         fig = self.figures(sweep_file(self.dir, cells))
-        self.assertAlmostEqual(fig["dnl_x_signed_lsb"], 2 * 255 / 256 - 1, places=6)
-        self.assertEqual(fig["dnl_x_at_code"], 16)
+        self.assertAlmostEqual(fig["dnl_high_signed_lsb"], 2 * 255 / 256 - 1, places=6)
+        self.assertEqual(fig["dnl_high_at_code"], 16)
 
     def test_negative_dnl_keeps_its_sign_and_code(self):
         # the last MSB cell (t15) of 15 units: the 239 -> 240 step is 0 units, DNL -1 (LSB 254/255 units)
         cells = ideal()
         cells[14] = 15 * LSB
         fig = self.figures(sweep_file(self.dir, cells))
-        self.assertAlmostEqual(fig["dnl_x_signed_lsb"], -1.0, places=6)
-        self.assertEqual(fig["dnl_x_at_code"], 240)
+        self.assertAlmostEqual(fig["dnl_high_signed_lsb"], -1.0, places=6)
+        self.assertEqual(fig["dnl_high_at_code"], 240)
 
     def test_factor_two_in_a_binary_cell_is_seen(self):
         cells = ideal()
         cells[18] = 2 * LSB   # b0 doubled
         fig = self.figures(sweep_file(self.dir, cells))
-        self.assertGreater(fig["dnl_x_lsb"], 0.9)
+        self.assertGreater(fig["dnl_high_lsb"], 0.9)
 
     def test_worst_in_both_orders(self):
         # a large error early in the code range, a small one late; then the other way round
@@ -71,10 +78,10 @@ class Known(unittest.TestCase):
         late[0], late[14] = 16.2 * LSB, 16.6 * LSB
         a = self.figures(sweep_file(self.dir, early, name="a.dat"))
         b = self.figures(sweep_file(self.dir, late, name="b.dat"))
-        self.assertAlmostEqual(a["dnl_x_lsb"], b["dnl_x_lsb"], places=6)
-        self.assertGreater(a["dnl_x_lsb"], 0.5)
-        self.assertEqual(a["dnl_x_at_code"], 16)
-        self.assertEqual(b["dnl_x_at_code"], 240)
+        self.assertAlmostEqual(a["dnl_high_lsb"], b["dnl_high_lsb"], places=6)
+        self.assertGreater(a["dnl_high_lsb"], 0.5)
+        self.assertEqual(a["dnl_high_at_code"], 16)
+        self.assertEqual(b["dnl_high_at_code"], 240)
 
     def test_inl_bow(self):
         # MSB cells growing linearly: INL bows, largest near mid-scale
@@ -82,7 +89,7 @@ class Known(unittest.TestCase):
         for k in range(15):
             cells[k] = (16 + 0.1 * (k - 7)) * LSB
         fig = self.figures(sweep_file(self.dir, cells))
-        self.assertGreater(fig["inl_x_lsb"], 1.0)
+        self.assertGreater(fig["inl_high_lsb"], 1.0)
 
 
 class MustFail(unittest.TestCase):
@@ -91,42 +98,70 @@ class MustFail(unittest.TestCase):
 
     def test_missing(self):
         with self.assertRaises(ValueError):
-            lin.report("x", os.path.join(self.dir, "none.dat"))
+            lin.report("high", os.path.join(self.dir, "none.dat"))
 
     def test_empty(self):
         path = os.path.join(self.dir, "e.dat")
         open(path, "w").close()
         with self.assertRaises(ValueError):
-            lin.report("x", path)
+            lin.report("high", path)
 
     def test_garbled_line(self):
         path = sweep_file(self.dir, ideal(), garble=lambda lines: lines[:2] + ["1 2 nan-ish"] + lines[3:])
         with self.assertRaises(ValueError):
-            lin.report("x", path)
+            lin.report("high", path)
 
     def test_nan(self):
         path = sweep_file(self.dir, ideal(), garble=lambda lines: lines[:2] + [lines[2].replace(lines[2].split()[3], "nan", 1)] + lines[3:])
         with self.assertRaises(ValueError):
-            lin.report("x", path)
+            lin.report("high", path)
 
     def test_missing_code(self):
         path = sweep_file(self.dir, ideal(), garble=lambda lines: lines[:-1])
         with self.assertRaises(ValueError):
-            lin.report("x", path)
+            lin.report("high", path)
 
     def test_swapped_sign(self):
         path = sweep_file(self.dir, [-c for c in ideal()])
         with self.assertRaises(ValueError):
-            lin.report("x", path)
+            lin.report("high", path)
 
     def test_measured_code_disagrees_with_cells(self):
         # the output current at code 127 is 0.1 LSB off the sum of its cells: the check must refuse it
         def shift(lines):
-            words = lines[3].split()
-            words[1] = f"{float(words[1]) + 0.1 * LSB:.12e}"
-            return lines[:3] + [" ".join(words)] + lines[4:]
+            words = lines[9].split()
+            assert float(words[1]) == 2.0
+            words[2] = f"{float(words[2]) + 0.1 * LSB:.12e}"
+            return lines[:9] + [" ".join(words)] + lines[10:]
         with self.assertRaises(ValueError):
-            lin.report("x", sweep_file(self.dir, ideal(), garble=shift))
+            lin.report("high", sweep_file(self.dir, ideal(), garble=shift))
+
+    def test_dump_away_from_vcm(self):
+        with self.assertRaises(ValueError):
+            lin.report("high", sweep_file(self.dir, ideal(), dump=0.762))
+        self.assertIn("fs_high_ua = ", "\n".join(lin.report("high", sweep_file(self.dir, ideal(), dump=0.758))))
+
+    def test_full_scale_off_nominal(self):
+        # 15 % high fails, 5 % low passes; the high range's cells read as the low range are 4x off
+        with self.assertRaises(ValueError):
+            lin.report("high", sweep_file(self.dir, [1.15 * c for c in ideal()]))
+        lin.report("high", sweep_file(self.dir, [0.95 * c for c in ideal()]))
+        with self.assertRaises(ValueError):
+            lin.report("low", sweep_file(self.dir, ideal()))
+        with self.assertRaises(ValueError):
+            lin.report("x", sweep_file(self.dir, ideal()))
+
+    def test_time_or_index_going_back(self):
+        with self.assertRaises(ValueError):
+            lin.report("high", sweep_file(self.dir, ideal(), garble=lambda lines: lines[:6] + [lines[5]] + lines[6:]))
+        with self.assertRaises(ValueError):
+            lin.report("high", sweep_file(self.dir, ideal(), garble=lambda lines: lines[:-1] + [lines[-1].replace(" 3.0", " 1.0", 1)]))
+
+    def test_start_up_points_are_not_codes(self):
+        # the start-up rows hold index 0 with a third of the current: only the end of the hold counts
+        fig = dict((line.split(" = ")[0], float(line.split(" = ")[1])) for line in lin.report("high", sweep_file(self.dir, ideal())))
+        self.assertAlmostEqual(fig["fs_high_ua"], 255 * 62.5e-3, places=6)
+        self.assertAlmostEqual(fig["check_high_lsb"], 0, places=9)
 
     def test_command_line_exits_non_zero(self):
         self.assertNotEqual(lin.main([f"x={os.path.join(self.dir, 'none.dat')}"]), 0)

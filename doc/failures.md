@@ -92,6 +92,52 @@ Each entry: what failed, its cause, its fix. Figures come from hand runs of sing
 
 ## Logic co-simulation
 
-15. Icarus does not support `inside`, and gave a "sorry" on a constant select in always_comb: rewritten.
-16. `$fatal` in the code sequencer stops Icarus but not ngspice (exit 0): the build (mk/cosim.mk) runs each
+20. Icarus does not support `inside`, and gave a "sorry" on a constant select in always_comb: rewritten.
+21. `$fatal` in the code sequencer stops Icarus but not ngspice (exit 0): the build (mk/cosim.mk) runs each
     compiled sequencer once alone with +check_codes, so a missing or garbled code file fails the build.
+
+## Linearity bench, DC against transient
+
+22. **A DC analysis in ngspice cannot start from the circuit's own state** (the inl row's unconverged
+    samples, item 3). Hand runs of the linearity deck at slow_cold, nominal and mismatch seeds 5, 6, 29
+    and 30, each attempt recorded:
+    - Attempt 1 (item 3): one sweep over both ranges with the range select ramped. Worse; reverted.
+    - Attempt 2: a start-up transient (10 us supply ramp, 150 us) before each range's DC sweep, so that
+      the sweep could start where the transient ended. ngspice initialises every DC analysis afresh
+      (junction initialisation). With gmin and source stepping off, the first point failed with a
+      singular matrix although the transient had just settled in that state. With them on, every code
+      step still went through dynamic gmin stepping, which restarts from zero volts, so the four seeds
+      read sane figures only by the same route that had failed before (84 to 93 s a sample).
+    - Attempt 3: one DC path that raises the supply from 0 V in 54 mV steps at code 0 and then walks
+      through the codes in steps of 0.05 of a code. Every step needed gmin stepping, and some fell back
+      to a transient operating point.
+    Cause: Newton from one point to the next does not converge in this circuit (1,024 stacked
+    weak-inversion devices, two high-gain loops) within the DC tolerances, and each fallback starts
+    from nothing. Fix: the linearity bench is a transient. In each range it powers the DAC up from 0 V,
+    holds code 0 until 150.5 us and then codes 255, 127 and 128 for 10 us each, and the codes are read
+    at the end of their holds. Every code is reached through the circuit's own start-up and steering,
+    and tools/linearity.py refuses a run whose dump node or full scale is out of its working state.
+    Seeds 5 and 29, which gave no figure before, read |INL| 0.17 and 0.22 LSB (high, low) and 0.19 and
+    0.26 LSB, with the check codes within 0.007 LSB of their cells.
+23. **vntol 1e-9 cost four times the Newton iterations in the transient.** The nominal tt linearity
+    run, high range only: 10,363 iterations for 1,132 time points (145 s), against 2,782 for 910 (37 s)
+    with ngspice's default vntol. The whole bench at tt read the same |DNL| and |INL| in both ranges to
+    1e-6 LSB either way (the check codes 0.0072 against 0.0070 LSB), and took 1.5 min against 7.1.
+    reltol 1e-5 against 1e-6 (slow_cold, nominal) moved DNL and INL by less than 0.0001 LSB. Fix: the
+    bench runs at reltol 1e-5 with the default vntol.
+24. **Code ramps of 2 us through the level stages stopped the linearity transient** with "timestep too
+    small ... trouble with node vdd" at 150.7 us, inside the ramp from code 0 to 255 (slow_cold, seed 5,
+    high range). The same sample with 20 ns ramps ran through. Not explained. It is the class of design
+    review item R4, which saw the same stop in a deck that stepped static codes. The bench keeps 20 ns code
+    edges.
+
+## Top bench time
+
+25. **KLU and xtrtol=7 did not shorten the top bench, and xtrtol=7 broke it at slow_cold.** The whole top
+    bench with both took 26.1 CPU-min at tt (11,910 time points) and 29.6 at fast_hot, with seven runs
+    sharing the machine; the CI run before took 21 to 31 min a corner without them. Split into two halves
+    with both, each half stopped at slow_cold with "timestep too small" at 2.5 us, the first falling clock
+    edge. Runs to 6 us showed that xtrtol=7 alone stops it there and KLU alone does not. Without xtrtol a
+    clocked microsecond takes about 295 time points, against 160 with it. Fix: the top bench runs with
+    KLU and ngspice's own trtol, as two transients side by side (benches/top.sh: the high-range half and
+    the low-range half, each from reset), so that its wall time is that of one half.
