@@ -19,9 +19,9 @@
 * tools/settling.py takes, for each major-carry step, the time from the switching (falling) clock edge at
 * the clk pin's mid-swing until the load current stays within 0.5 LSB of its value 20 ns before the
 * code next changes, and prints the worst as t_settle_us.
-* set xtrtol=3: ngspice otherwise lowers trtol from its default 7 to 1 for the whole circuit when XSPICE
-* devices are present. 7 stopped this deck with "timestep too small" at a falling clock edge (ss,
-* 1.08 V, 85 C), and the top bench at slow_cold from 5 up; 3 runs there (doc/failures.md).
+* trtol stays at ngspice's value for a circuit with XSPICE devices (1): xtrtol=7 stopped this deck with
+* "timestep too small" at a falling clock edge (ss, 1.08 V, 85 C), and xtrtol=3 stopped the top bench
+* the same way at slow_cold (doc/failures.md).
 * klu: with ngspice's default sparse solver a fast_hot run of the settle bench spent 141 of its 246 CPU
 * seconds factoring the matrix (23 ms an iteration against 1.2 ms at tt); KLU took 3 s for the same run,
 * with the same figures.
@@ -61,7 +61,6 @@ XDUT vdd 0 iref vcm rngq clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t1
 
 .option method=gear reltol=1e-4 klu
 .control
-set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save v(clk) i(vrl)

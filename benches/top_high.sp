@@ -5,9 +5,8 @@
 * settles from the reset state (low range) to the high range (F1); entries 1 to 35 (every bit alone and
 * every MSB boundary) follow at 1 MHz.
 * KLU (in top_rig.inc): the default solver spent most of a fast_hot run factoring the matrix.
-* xtrtol=3: ngspice lowers trtol to 1 for a circuit with XSPICE devices, which costs about 295 time points
-* a clocked microsecond; at slow_cold the first falling clock edge stops with "timestep too small" from
-* xtrtol=5 up and runs at 4 and below (doc/failures.md).
+* trtol stays at ngspice's value for a circuit with XSPICE devices (1): with xtrtol=3, 5 or 7 this deck
+* stopped at slow_cold with "timestep too small" at a falling clock edge (doc/failures.md).
 
 .include top_rig.inc
 .model duidac_cosim d_cosim simulation="ivlng" sim_args=["top_high.vvp"]
@@ -17,7 +16,6 @@ Vck1 ck1 0 PULSE(0 {vdd} 2u 5n 5n 495n 1u 1)
 Vck2 cks ck1 PULSE(0 {vdd} 80u 5n 5n 495n 1u 35)
 
 .control
-set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save v(clk) i(vio)

@@ -5,7 +5,7 @@
 * (high range, code 0) gives that range's other end point; entry 2 (low range, code 255) changes the
 * range at 81 us and the clock stops again for 101 us (F1); entries 3 to 37 (every bit alone and every
 * MSB boundary) follow at 1 MHz.
-* KLU and xtrtol=3 as in top_high.sp.
+* KLU and trtol as in top_high.sp.
 
 .include top_rig.inc
 .model duidac_cosim d_cosim simulation="ivlng" sim_args=["top_low.vvp"]
@@ -16,7 +16,6 @@ Vck2 ck2 ck1 PULSE(0 {vdd} 80u 5n 5n 495n 1u 2)
 Vck3 cks ck2 PULSE(0 {vdd} 182u 5n 5n 495n 1u 35)
 
 .control
-set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save v(clk) i(vio)

@@ -4,7 +4,8 @@ Design review of duidac
 Before any design work the plan (blocks, ports, operating points, budgets) was reviewed by reading and
 hand calculation against the kit's figures; nothing was simulated then. Each finding below is a failing
 case of the plan, the fix the plan took, and the bench or run of this project that covers it, with what
-that run showed. A second review of the plan added case R2-1. Figures name their run; all are on
+that run showed. A second review of the plan added case R2-1, and a review of the first cut that landed
+added R1 to R8; the rows below hold those that have a run so far. Figures name their run; all are on
 schematics (no block is drawn yet).
 
 .. list-table::
@@ -106,3 +107,42 @@ schematics (no block is drawn yet).
        worst margin over every unity-gain crossing of every loop (tools/phase_margin.py).
      - tools/test_phase_margin.py holds the plan's case (crossings at 142.7, 160.1 and 47.1 deg: the worst
        is the last); loop bench. CI run: the regulator crosses unity once everywhere, 82 to 93 deg; its loop gain stays below 0.35 above three times the crossover.
+   * - R1
+     - serious
+     - A DC point that ngspice reaches only through its transient fallback is taken as a figure: the
+       compliance bench at ss, 1.32 V, -20 C, low range, read 66.5 uA out (dfs_low_lsb 3989); nine of the
+       30 inl logs showed the fallback, and six or seven samples gave no figure.
+     - The linearity bench is a transient from the circuit's own power-up in each range, each code read
+       at the end of a 10 us hold; tools/linearity.py refuses a run whose dump node is more than 10 mV
+       from vcm at a code or whose full scale is more than 10 % from nominal. ngspice cannot start a DC
+       analysis from a given state (doc/failures.md, 22, three attempts). The compliance bench is still a
+       DC sweep: open.
+     - linearity bench, 30 mismatch samples at slow_cold (rows inl, inl_stretch). @R1_CI@ The compliance
+       crossing ss, 1.32 V, -20 C has not been run again: open.
+   * - R4
+     - serious
+     - "timestep too small" at a code edge: the settle bench at ss, 1.08 V, 85 C stopped at 83.5 us, the
+       falling edge of the step 128 to 127; the reset case (R2) and a deck of static codes stopped the
+       same way.
+     - Cause found in the time-step control: with xtrtol=7 (settle, startup) or 3 and more (top) the
+       clocked benches stop at a falling clock edge, with ngspice's own trtol for XSPICE circuits they run
+       (doc/failures.md, 25). Every clocked bench now keeps that trtol; the top bench runs as two halves
+       side by side to stay within CI's time. The linearity bench keeps 20 ns code edges, since 2 us
+       ramps stopped it the same way (doc/failures.md, 24); the static-code deck of the review was not
+       run again.
+     - settle and top benches at ss, 1.08 V, 85 C, hand runs (signoff sim --corner slow_cold --at
+       temp=85): @R4_RUN@ The reset case: output within 0.5 LSB of code 0 38 ns after rst_n falls (tt,
+       hand run, doc/failures.md, 18); its place in the startup bench is open.
+   * - R7
+     - minor
+     - A CI run took about 41 minutes on 8 cores: the top bench 21 to 31 CPU-minutes a corner, and
+       linearity mismatch samples of 1 to 5 minutes, one reaching the 30-minute limit.
+     - The top bench is two transients run side by side (benches/top.sh), each from reset: the high-range
+       half and the low-range half, with KLU; the linearity bench is a transient of about 1.5 CPU-minutes
+       a run at reltol 1e-5 and ngspice's default vntol (doc/failures.md, 23).
+     - @R7_CI@
+   * - R8
+     - minor
+     - Rows F10 and F11 quoted F1's result; doc/failures.md numbered 15 and 16 twice.
+     - Each row names its own run; the notes are numbered once.
+     - This table and doc/failures.md.

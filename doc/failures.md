@@ -83,9 +83,12 @@ Each entry: what failed, its cause, its fix. Figures come from hand runs of sing
     trapezoidal); with 0.1 ns steps or maxord=1 it holds. Not the circuit's: every bench drives the clock
     with 5 ns edges. Listed as a simulator limit in doc/design_review.rst.
 
-18. **Open: asserting rst_n with the supply up and code 255 latched stopped a start-up run with "timestep too
-    small"** (tt, 275 us, hand run of the startup bench). Not explained; the startup bench asserts rst_n only
-    while the supply is off. It may point to the latch's asynchronous reset and is to be looked at.
+18. **Asserting rst_n with the supply up and code 255 latched stopped a start-up run with "timestep too
+    small"** (tt, 275 us, hand run of the startup bench, which then had xtrtol=7). The same case with
+    ngspice's own trtol (item 25) runs: rst_n low from 200 to 202 us in the second power cycle (high
+    range, code 255), the output is within 0.5 LSB of code 0 38 ns after rst_n falls and the dump node
+    back within 1 mV of vcm by 200.5 us (tt, hand run of a copy of the startup bench). The startup bench
+    itself still asserts rst_n only while the supply is off.
 19. **The settle bench first read 2.5 us at tt**: the pin current carries about 1 LSB of sub-nanosecond clock
     feedthrough at every clock edge. Fix: the settle bench reads the current in the 1 kOhm load, and the top
     bench's range-settling window ends before the next clock edge.
@@ -133,11 +136,23 @@ Each entry: what failed, its cause, its fix. Figures come from hand runs of sing
 
 ## Top bench time
 
-25. **KLU and xtrtol=7 did not shorten the top bench, and xtrtol=7 broke it at slow_cold.** The whole top
-    bench with both took 26.1 CPU-min at tt (11,910 time points) and 29.6 at fast_hot, with seven runs
-    sharing the machine; the CI run before took 21 to 31 min a corner without them. Split into two halves
-    with both, each half stopped at slow_cold with "timestep too small" at 2.5 us, the first falling clock
-    edge. Runs to 6 us showed that xtrtol=7 alone stops it there and KLU alone does not. Without xtrtol a
-    clocked microsecond takes about 295 time points, against 160 with it. Fix: the top bench runs with
-    KLU and ngspice's own trtol, as two transients side by side (benches/top.sh: the high-range half and
-    the low-range half, each from reset), so that its wall time is that of one half.
+25. **A loose truncation-error tolerance stops the clocked benches at a falling clock edge.** ngspice
+    lowers trtol from 7 to 1 for a circuit with XSPICE devices; `set xtrtol` raises it again, for fewer
+    time points. Runs, each recorded:
+    - The whole top bench with KLU and xtrtol=7: 26.1 CPU-min at tt (11,910 time points) and 29.6 at
+      fast_hot, with seven runs sharing the machine. The CI run before, without either, took 21 to 31.
+    - The top bench split in two halves (benches/top.sh), with KLU and xtrtol=7: both halves stopped at
+      slow_cold with "timestep too small" at 2.5 us, the first falling clock edge. Runs to 6 us: xtrtol 5
+      and 7 stop there, xtrtol 1, 2, 3 and 4 run (453, 357, 314 and 291 time points), KLU makes no
+      difference.
+    - The halves with xtrtol=3, whole: at slow_cold the high-range half stopped at 96.5 us and the
+      low-range half at 192.5 us, both falling clock edges.
+    - The settle bench with xtrtol=7 at ss, 1.08 V, 85 C stops at 83.5 us, the falling edge of the step
+      128 to 127 (design review R4); with xtrtol=3 it runs (t_settle_us 0.024).
+    Cause: not found further than this. Every stop sits at a falling clock edge, where the 19 latches,
+    level stages and switch pairs change together, and a tighter tolerance moves it or removes it, so
+    the solver's time-step control is at fault, not the circuit's function. Without xtrtol a clocked microsecond
+    costs about 295 time points against 160 with xtrtol=7, almost all of them within the 5 ns clock ramps.
+    Fix: the top, settle and startup benches run with ngspice's own trtol for XSPICE circuits. So that CI
+    stays within its time, the top bench runs as two transients side by side (benches/top.sh: the
+    high-range half and the low-range half, each from reset).
