@@ -1,25 +1,4 @@
-* linearity: static INL and DNL of duidac in both ranges (no trim)
-*
-* The 19 level stages are driven from static code sources through a 1 kOhm source impedance (F4): the
-* analog latches have no defined static state, so they are left out here (duidac_an). Output into the
-* TIA's 1 kOhm held at 0.75 V, vcm = 0.75 V.
-*
-* Method: every unit is always on, and both drains of every switch pair sit at 0.75 V, so each cell
-* gives the output its on-current a_k when steered there and its switch's off-leakage b_k when not,
-* whatever the other cells do. In each range one transient powers the DAC up from 0 V (10 us supply
-* ramp, reference present), holds code 0 until 150.5 us, then codes 255, 127 and 128 for 10 us each
-* (code index k = 0, 1, 2, 3 through 20 ns ramps). It records the output current, the dump node and the
-* drain current of each cell's output switch; tools/linearity.py reads each code at the end of its hold,
-* builds the 256 codes from the cells as I(c) = sum of (a_k if cell k is on in c, else b_k), takes INL and
-* DNL from the end points, and fails the run when a measured code (0, 255, 127, 128) differs from that
-* sum by more than 0.02 LSB, when the dump node is more than 10 mV from vcm, or when the full scale is
-* more than 10 % from nominal.
-* Every code is reached through the circuit's own start-up and steering. A DC sweep was used before:
-* ngspice restarts each DC analysis from junction initialisation, its code steps needed gmin stepping,
-* and in some mismatch samples that stepping converged to a wrong state (doc/failures.md).
-* reltol 1e-5: a run at 1e-6 read the same DNL and INL within 0.0001 LSB (slow_cold). KLU factors
-* the matrix; the code edges are 20 ns, since 2 us ramps through the level stages stopped a slow_cold
-* sample with "timestep too small" (doc/failures.md).
+* linearity: static INL and DNL, both ranges
 
 .include ../spice/duidac_core.sp
 
@@ -39,8 +18,12 @@ Vio iom iout 0  $ output (sink) current, read through a zero-volt source: positi
 Rtia iom tia 1k
 Vtia tia 0 0.75
 
-* code index k: 0, 1, 2, 3 = codes 0, 255, 127, 128; each cell's drive follows its state in those codes
+* code index k: 0, 1, 2, 3 = codes 0, 255, 127, 128, each held 10 us after a 150 us start-up
+* Code edges stay at 20 ns: 2 us ramps through the level stages stopped a slow_cold run with "timestep too small".
 Vk k 0 PWL(0 0 150.5u 0 150.52u 1 160.5u 1 160.52u 2 170.5u 2 170.52u 3)
+
+* level stages driven through 1 kOhm, each cell as it stands in those codes; the latches have no
+* static state, so the bench holds duidac_an (F4)
 Bq1 qs1 0 V = {vdd}*pwl(v(k), 0,0, 1,1, 2,1, 3,1)
 Bqb1 qbs1 0 V = {vdd}*(1-pwl(v(k), 0,0, 1,1, 2,1, 3,1))
 Rq1 qs1 q1 1k
@@ -120,12 +103,13 @@ Rqb19 qbs19 qb19 1k
 
 XDUT vdd 0 iref vcm rng q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18 qb19 iout dump duidac_an
 
+* reltol 1e-5 with the default vntol reads within 0.0001 LSB of reltol 1e-6 and vntol 1e-9, at a quarter of the cost
 .option reltol=1e-5 method=gear klu
 .control
 set wr_singlescale
 set wr_vecnames
 
-* high range
+* high range: power up, then hold codes 0, 255, 127, 128; read at the end of each hold (tools/linearity.py)
 save v(k) i(vio) v(dump) @n.xdut.xarr.xc1.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc2.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc3.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc4.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc5.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc6.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc7.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc8.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc9.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc10.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc11.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc12.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc13.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc14.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc15.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc16.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc17.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc18.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc19.xmp.nsg13_lv_nmos[ids]
 tran 0.5u 180u 0 1u uic
 linearize

@@ -1,13 +1,11 @@
 #!/bin/sh
 # top: the whole DAC with its logic, both halves
 
-# Each half is a whole transient from reset with one ngspice thread; the two run side by side so that
-# the bench takes half the wall time of one long run. The figures are the worst over both.
 set -u
 root=$(pwd)
 cd "${SIGNOFF_DIR:?the sign-off run sets SIGNOFF_DIR}" || exit 1
 
-# start both halves
+# start both halves, one ngspice thread each, side by side to halve the bench's wall time
 for half in high low; do
   cp "$root/build/cosim/top_$half.vvp" . || { echo "top: build/cosim/top_$half.vvp is missing (make cosim)"; exit 1; }
   echo "top: $half-range half started"
@@ -15,7 +13,7 @@ for half in high low; do
   eval "pid_$half=\$!"
 done
 
-# wait for both, then judge
+# wait for both, then take the worst over both
 status=0
 for half in high low; do
   eval "pid=\$pid_$half"

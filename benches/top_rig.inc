@@ -1,9 +1,6 @@
-* top_rig: the set-up that both halves of the top bench share
-*
-* duidac_core with its logic in co-simulation (benches/cosim/logic_drive.inc), with the corner's models
-* and the leaf cells from sign-off ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). Each half adds its clock
-* sources (into node cks) and its own compiled code sequence (model duidac_cosim).
+* top_rig: set-up shared by the halves of the top bench
 
+* the corner's models and the leaf cells, from sign-off
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include ../spice/duidac_core.sp
@@ -33,4 +30,5 @@ Rrst rsts rst_n 1k
 XLOG vdl 0 clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 rngq logic_drive
 XDUT vdd 0 iref vcm rngq clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 iout duidac_core
 
+* KLU: the default solver spent most of a fast_hot run factoring the matrix
 .option method=gear klu

@@ -29,7 +29,8 @@ Each entry: what failed, its cause, its fix. Figures come from hand runs of sing
    the two-sweep bench, 6 of the 30 samples gave no figure: in samples 5, 6, 10, 16 and 30 one code's
    operating point came out in a wrong state (code 255 at 23.3 uA in the high range, against about 16), and
    the check of measured codes against the cell sums refused them (40 to 700 LSB); sample 29 reached the
-   time limit; in a second CI run sample 23's operating point failed too. Open, listed in signoff/pending (row inl).
+   time limit; in a second CI run sample 23's operating point failed too. Fixed by item 22: the bench
+   became a transient, and every sample gives a figure.
 
 ## Top-level transients
 
