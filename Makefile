@@ -1,7 +1,7 @@
 # duidac: an 8-bit current-steering sink DAC (4 uA / 16 uA full scale) on IHP SG13G2.
 #
 #   make sim     the whole DAC with its logic at typical (top bench), printing its table
-#   make check   builds everything, runs the measurement code's tests, then the sign-off on every configuration
+#   make check   builds everything, then the measurement code's tests beside the sign-off on every configuration
 #   make test    the measurement code's tests alone
 #   make cosim   the logic's co-simulation builds (build/cosim/*.vvp)
 #   make supply-full   the supply bench over all 256 codes at typical (about 73 CPU-minutes; outside CI)
@@ -29,7 +29,15 @@ signoff: cosim
 	@echo "signoff/pending (what is not met or not built yet):"; grep -vE '^\s*(#|$$)' signoff/pending || true
 	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; exit $$status
 
-check: cosim test signoff
+# The tests (one of them a linearity run) go beside the sign-off run rather than before it: their log is
+# printed after the verdict, and either failing fails check.
+check: cosim
+	@mkdir -p build
+	@$(MAKE) --no-print-directory test > build/test.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$tests; tested=$$?; \
+	echo "measurement tests (build/test.log):"; cat build/test.log; \
+	[ $$status -eq 0 ] && [ $$tested -eq 0 ]
 
 supply-full: cosim
 	$(SIGNOFF) sim signoff/duidac.toml supply_full --corner tt --samples 0

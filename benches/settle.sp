@@ -1,6 +1,6 @@
 * settle: major-carry settling of duidac (127 -> 128 and back), high range, whole DAC with its logic
 *
-* duidac_core with its logic in co-simulation, as the top bench (benches/top_rig.inc). Clock pulses of 500 ns
+* duidac_core with its logic in co-simulation, as the top bench (benches/whole_dac.inc). Clock pulses of 500 ns
 * with 5 ns edges through 1 kOhm; rst_n low until 1.5 us. Output into the TIA's 1 kOhm and 5 pF held at
 * 0.75 V, vcm = 0.75 V through 1 kOhm. Codes (benches/cosim/settle.hex, one entry a rising edge after reset):
 *   entry 0     high range, code 127: registered at 2 us; the clock then stops until 80 us, so the bias

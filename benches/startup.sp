@@ -1,6 +1,6 @@
 * startup: start-up of duidac from a 10 us supply ramp, reference present, logic in reset; whole DAC with its logic
 *
-* duidac_core with its logic in co-simulation, as the top bench (benches/top_rig.inc). Output into the TIA's
+* duidac_core with its logic in co-simulation, as the top bench (benches/whole_dac.inc). Output into the TIA's
 * 1 kOhm and 5 pF held at 0.75 V, vcm = 0.75 V through 1 kOhm; iref (1 uA) from its own supply, present
 * throughout. Three power cycles in one transient, 150 us apart; in each, the supply (and the logic's own
 * supply, the same rail) ramps from 0 to vdd in 10 us, rst_n is held low until 2 us after the ramp, and

@@ -1,7 +1,7 @@
 * supply_full: the supply bench (benches/supply.sp) over all 256 codes in ascending order: a longer sweep,
 * run by make supply-full outside CI (about 73 CPU-minutes in one run); its result is recorded in doc/supply_full.md.
 *
-* duidac_core with its logic in co-simulation, as the top bench (benches/top_rig.inc). Codes
+* duidac_core with its logic in co-simulation, as the top bench (benches/whole_dac.inc). Codes
 * (benches/cosim/supply_full.hex): entry 0 = high range, code 0, registered at 2 us; the clock stops until 80 us
 * (range change from the reset state); entries 1 to 256 = codes 0 to 255 at 1 MHz. The IP's supply is read
 * through Vsup; the logic has its own supply (its power comes from the flow) and iref its own (the bench's).

@@ -1,6 +1,6 @@
 * top, high-range half: the whole DAC with its logic
 
-.include top_rig.inc
+.include whole_dac.inc
 * codes (cosim/top_high.hex): the range change from reset, held through the wait (F1), then 35 codes
 .model duidac_cosim d_cosim simulation="ivlng" sim_args=["top_high.vvp"]
 

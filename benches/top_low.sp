@@ -1,6 +1,6 @@
 * top, low-range half: the whole DAC with its logic
 
-.include top_rig.inc
+.include whole_dac.inc
 * codes (cosim/top_low.hex): the range change from reset, code 0 in the high range, the change to the
 * low range held through a 101 us wait (F1), then 35 codes
 .model duidac_cosim d_cosim simulation="ivlng" sim_args=["top_low.vvp"]

@@ -25,7 +25,7 @@ schematics (no block is drawn yet).
      - rng goes through the input register (rngq); the top bench stops its clock and waits 78 us after the
        first range change and 100 us after the second before it judges codes; range_settle_us is printed.
      - top bench (func_tt, func), figure range_settle_us; logic rngq retimed in rtl/duidac_logic.sv.
-       CI run (schematic): fn_err_lsb 0.024 (tt), 0.015 (slow_cold) LSB; range_settle_us 70.7, 67.5, 80.7 us (tt, slow_cold, fast_hot): over the plan's 50 us budget, inside the bench's 100 us wait; open.
+       @CI@: fn_err_lsb 0.024, 0.016, 0.074 LSB; range_settle_us 70.4, 67.4, 80.9 us (tt, slow_cold, fast_hot): over the plan's 50 us budget, inside the bench's waits of 78 and 101 us; open.
    * - F2
      - serious
      - A 10 um unit has Vth near 0.2 V, so vbn is 0.05 to 0.2 V in weak inversion and a diode replica
@@ -52,8 +52,10 @@ schematics (no block is drawn yet).
      - dac_latch (retiming, reset) split from dac_lvl (combinational level stage on vdrvh); the linearity
        bench drives the level stages from static code sources.
      - linearity bench. A DC sweep of all codes turned out far too slow (doc/failures.md, 2): the bench
-       reads each cell's output-switch current at codes 0 and 255 and checks codes 127 and 128.
-       CI run: linearity 35 s a run at tt; DNL 0.007 / 0.005 LSB (high / low, tt), 0.012 / 0.006 (fast_hot); check codes agree with the cell sums within 0.0015 LSB.
+       reads each cell's output-switch current at codes 0 and 255 and checks codes 127 and 128. It is a
+       transient from power-up with each code held 10 us, since DC could not start from the circuit's own
+       state (R1). @CI@: DNL 0.0067 / 0.0050 LSB (high / low, tt), 0.0117 / 0.0058 (fast_hot); check
+       codes within 0.011 LSB of the cell sums.
    * - F5
      - serious
      - Regulator at vcm 0.9 V, code 0, ss, 1.08 V, -20 C: a long low-Vth input pair leaves the output-side
@@ -64,7 +66,9 @@ schematics (no block is drawn yet).
      - minor
      - gm/I is 34 /V at 15.6 nA, -20 C: at 50 um2 the stretch INL row fails about one seed set in four.
      - Unit gate area 80 um2 (four 2u/10u in series).
-     - linearity bench, 30 mismatch samples at slow_cold (rows inl, inl_stretch). CI run, 30 samples at slow_cold: worst |INL| 0.243 LSB over the 23 or 24 samples that converged (two CI runs) (binding 1 LSB, stretch 0.5); see signoff/pending for the sample whose DC operating point converges only slowly.
+     - linearity bench, 30 mismatch samples at slow_cold (rows inl, inl_stretch). @CI@: every sample gives
+       a figure; |INL| 0.103 to 0.263 LSB (low range, binding 1 LSB and stretch 0.5 both met), worst
+       |DNL| 0.197 LSB.
    * - F7
      - minor
      - 10 x decoupling of vdrvh droops 82 to 91 mV when all cells switch; node X follows.
@@ -84,20 +88,28 @@ schematics (no block is drawn yet).
      - Linearity and compliance decks set reltol 1e-6 and vntol 1e-9; the linearity bench's resolution is
        shown by a copy with one MSB cell of 17 units.
      - linearity and compliance benches; tools/test_linearity.py holds the 17-unit case on the
-       measurement code (DNL +0.992 at code 16). make test (tests/resolution.sh) runs the linearity bench on the 17-unit copy: DNL +0.993 LSB at code 16.
+       measurement code (DNL +0.992 at code 16). make test (tests/resolution.sh) runs the linearity bench
+       on the 17-unit copy: DNL +0.9928 LSB at code 16. The linearity bench, now a transient, runs at
+       reltol 1e-5 and the default vntol: hand runs at reltol 1e-6 and at vntol 1e-9 read DNL and INL
+       within 0.0001 LSB of it (doc/failures.md, 23). The compliance bench keeps reltol 1e-6 and vntol
+       1e-9.
    * - F10
      - minor
      - The analog latches had no reset: at power-up random states sink up to 16 uA until the first
        falling clock edge, for ever with no clock.
      - rst_n resets every dac_latch to the dump side, asynchronously.
-     - startup bench, case with the clock 20 us late. CI run (schematic): fn_err_lsb 0.024 (tt), 0.015 (slow_cold) LSB; range_settle_us 70.7, 67.5, 80.7 us (tt, slow_cold, fast_hot): over the plan's 50 us budget, inside the bench's 100 us wait; open.0
+     - startup bench, case with the clock 20 us late: the largest output current from the end of each
+       supply ramp to the first falling clock edge (i_reset_max_na). @CI@: 1.7, 0.85, 3.3 nA (tt,
+       slow_cold, fast_hot), against an LSB of 15.6 nA; t_ready_us 72.6, 62.5, 81.3 us.
    * - F11
      - minor
      - The supply bench's maximum of the instantaneous current catches driver spikes and did not subtract
        the steered current code by code.
      - Average over each code period, less the array's dump current read through a zero-volt source
        (VDMP in duidac_an).
-     - supply bench (supply). CI run (schematic): fn_err_lsb 0.024 (tt), 0.015 (slow_cold) LSB; range_settle_us 70.7, 67.5, 80.7 us (tt, slow_cold, fast_hot): over the plan's 50 us budget, inside the bench's 100 us wait; open.1
+     - supply bench (supply) and tools/test_supply_avg.py (a known average, a spike that is averaged
+       out). @CI@ at tt: idd_max_ua @SUPPLY@ over the 36 codes of every bit and MSB carry; the 256-code
+       sweep outside CI read 12.489 uA (doc/supply_full.md).
    * - R2-1
      - serious
      - Regulator with the plan's values (Cc 4.5 pF, UGB 0.5 MHz, Rz 60 kOhm) at code 0, cold: past the
@@ -117,7 +129,8 @@ schematics (no block is drawn yet).
        from vcm at a code or whose full scale is more than 10 % from nominal. ngspice cannot start a DC
        analysis from a given state (doc/failures.md, 22, three attempts). The compliance bench is still a
        DC sweep: open.
-     - linearity bench, 30 mismatch samples at slow_cold (rows inl, inl_stretch). @R1_CI@ The compliance
+     - linearity bench, 30 mismatch samples at slow_cold (rows inl, inl_stretch). @CI@: every sample gives a figure,
+       |INL| 0.103 to 0.263 LSB; no run was refused by the state checks. The compliance
        crossing ss, 1.32 V, -20 C has not been run again: open.
    * - R4
      - serious
@@ -131,13 +144,14 @@ schematics (no block is drawn yet).
        ramps stopped it the same way (doc/failures.md, 24); the static-code deck of the review was not
        run again.
      - settle and top benches at ss, 1.08 V, 85 C, hand runs (signoff sim --corner slow_cold --at
-       temp=85): @R4_RUN@ The reset case: output within 0.5 LSB of code 0 38 ns after rst_n falls (tt,
+       temp=85): the top bench runs through, fn_err_lsb 0.095 LSB; the settle bench
+       runs, t_settle_us 0.0237. The reset case: output within 0.5 LSB of code 0 38 ns after rst_n falls (tt,
        hand run, doc/failures.md, 18); its place in the startup bench is open.
    * - R7
      - minor
      - A CI run took about 41 minutes on 8 cores: the top bench 21 to 31 CPU-minutes a corner, and
        linearity mismatch samples of 1 to 5 minutes, one reaching the 30-minute limit.
-     - The top bench is two transients run side by side (benches/top.sh), each from reset: the high-range
+     - The top bench is two transients run side by side (benches/halves.sh), each from reset: the high-range
        half and the low-range half, with KLU; the linearity bench is a transient of about 1.5 CPU-minutes
        a run at reltol 1e-5 and ngspice's default vntol (doc/failures.md, 23).
      - @R7_CI@

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Main-function error of duidac from the top bench's transients (benches/top.sh).
+"""Main-function error of duidac from the top bench's transients (benches/halves.sh).
 
 Inputs: one or more runs, each a code sequence (benches/cosim/top_*.hex: one entry a rising clock edge
 after reset, three hex digits, bit 8 = rng, bits 7:0 = code) and that run's wrdata file (wr_singlescale,

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Supply current of duidac per code from the supply bench's transient (benches/supply.sp).
+"""Supply current of duidac per code from the supply bench's transients (benches/supply_a.sp, supply_b.sp).
 
-Inputs: the code sequence (benches/cosim/supply.hex) and the bench's wrdata file: a header, then time,
+Inputs: one or more runs, each a code sequence (benches/cosim/supply_*.hex) and that run's wrdata file: a header, then time,
 v(clk), the supply current drawn by the IP (positive) and the array's dump current (positive into the
 array), one line a time point. Entry j is taken by the analog latches at the j-th falling clock edge after
 reset (see tools/cosim_wave.py and benches/cosim/duidac_stim.sv); its code period runs from that edge to the
@@ -11,8 +11,8 @@ next. For each entry after the first (the first holds the range wait) the tool a
 
 over the code period by the trapezoidal rule: the supply current less what the regulator's pass device
 takes from the supply to feed the steered dump current (F11). It prints idd_max_ua (the largest average),
-its code, idd_min_ua and the number of codes judged. A missing or garbled input, too few clock edges or a
-negative average (a swapped sign) exits non-zero with no figure.
+its code, idd_min_ua and the number of codes judged, over all runs. A missing or garbled input, too few clock
+edges or a negative average (a swapped sign) exits non-zero with no figure.
 """
 
 import sys
@@ -53,12 +53,13 @@ def analyse(entries, times, clock, idd, idump):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: supply_avg.py CODES.hex WAVE.dat", file=sys.stderr)
+    if not argv or len(argv) % 2:
+        print("usage: supply_avg.py CODES.hex WAVE.dat [CODES.hex WAVE.dat ...]", file=sys.stderr)
         return 2
     try:
-        entries = read_codes(argv[0])
-        found = analyse(entries, *read_wave(argv[1], columns=4))
+        found = []
+        for i in range(0, len(argv), 2):
+            found += analyse(read_codes(argv[i]), *read_wave(argv[i + 1], columns=4))
     except ValueError as error:
         print(f"supply_avg: error: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,7 @@
 """Tests of tools/supply_avg.py: per-code averages of a synthetic supply waveform with known answers."""
 
+import contextlib
+import io
 import os
 import tempfile
 import unittest
@@ -62,6 +64,28 @@ class Known(unittest.TestCase):
             value, (_, code) = max(found)
             self.assertEqual(code, big)
             self.assertAlmostEqual(value, 12e-6, delta=5e-9)
+
+
+class Runs(unittest.TestCase):
+    """Two runs (the supply bench's halves): the worst and the count are taken over both."""
+
+    def test_worst_over_runs_both_orders(self):
+        first = make(tempfile.mkdtemp(), [0, 1, 2], lambda code: 12e-6 if code == 2 else 10e-6)
+        second = make(tempfile.mkdtemp(), [2, 3, 4], lambda code: 13e-6 if code == 4 else 10e-6)
+        for runs in ([first, second], [second, first]):
+            out = io.StringIO()
+            with contextlib.redirect_stdout(out):
+                self.assertEqual(sa.main([*runs[0], *runs[1]]), 0)
+            figures = dict(line.split(" = ") for line in out.getvalue().splitlines())
+            self.assertAlmostEqual(float(figures["idd_max_ua"]), 13.0, delta=0.01)
+            self.assertEqual(figures["idd_max_code"], "4")
+            self.assertAlmostEqual(float(figures["idd_min_ua"]), 10.0, delta=0.01)
+            self.assertEqual(figures["codes_judged"], "4")
+
+    def test_pairs_on_the_command_line(self):
+        first = make(tempfile.mkdtemp(), [0, 1, 2], lambda code: 10e-6)
+        self.assertEqual(sa.main([*first, first[0]]), 2)
+        self.assertNotEqual(sa.main([*first, first[0], first[1] + ".none"]), 0)
 
 
 class MustFail(unittest.TestCase):

@@ -1,4 +1,4 @@
-* top_rig: set-up shared by the halves of the top bench
+* whole_dac: the whole DAC with its logic, for the benches that run in two halves
 
 * the corner's models and the leaf cells, from sign-off
 .include $SIGNOFF_HEADER

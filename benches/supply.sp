@@ -1,52 +1,0 @@
-* supply: supply current of duidac less the current it steers, per code, high range, 1 MHz clock
-*
-* duidac_core with its logic in co-simulation, as the top bench (benches/top_rig.inc). Codes
-* (benches/cosim/supply.hex): entry 0 = high range, code 0, registered at 2 us; the clock stops until 80 us
-* (range change from the reset state); entries 1 to 36 = 36 codes in ascending order at 1 MHz: every bit
-* alone and every MSB carry (16k-1 -> 16k), the transitions that switch the most latches, level stages and
-* switch gates. A clock cycle costs about 12 CPU-seconds here, so all 256 codes (about 73 CPU-minutes in one run, longer
-* than CI's whole budget) run outside CI as benches/supply_full.sp (make supply-full). The IP's supply is read
-* through Vsup; the logic has its own supply (its power comes from the flow) and iref its own (the bench's).
-* tools/supply_avg.py averages, over each code period (falling edge to falling edge), the supply current
-* less the array's dump current read through the zero-volt source VDMP in duidac_an (F11): the current
-* that the regulator's pass device takes from the supply and steers through the array. idd_max_ua is the
-* largest of those averages; idd_min_ua and the code of the largest are printed too.
-
-.include ../spice/duidac_core.sp
-.include cosim/logic_drive.inc
-.model duidac_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/supply.vvp"]
-
-Vsup vsup 0 {vdd}
-Rsup vsup vdd 1  $ supply source impedance
-Vlsup vdl 0 {vdd}  $ the logic's own supply
-Vrsup vrsup 0 {vdd}  $ the reference's own supply (iref is the bench's)
-Iref vrsup iref dc 1u  $ 1 uA into the iref pin
-Rref vrsup iref 10g  $ its output impedance (a cascoded source)
-Vvcm vcms 0 0.75
-Rvcm vcms vcm 1k  $ TIA common-mode output impedance
-Vio iom iout 0  $ output (sink) current, positive into the pin
-Rtia iom tia 1k  $ TIA input: 1 kOhm and 5 pF held at 0.75 V
-Ctia iom 0 5p
-Vtia tia 0 0.75
-
-* clock: one pulse to register the range, then 36 pulses at 1 MHz from 80 us (5 ns edges); through 1 kOhm
-Vck1 ck1 0 PULSE(0 {vdd} 2u 5n 5n 495n 1u 1)
-Vck2 cks ck1 PULSE(0 {vdd} 80u 5n 5n 495n 1u 36)
-Rck cks clk 1k
-Vrst rsts 0 PWL(0 0 1.5u 0 1.505u {vdd})
-Rrst rsts rst_n 1k
-
-XLOG vdl 0 clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 rngq logic_drive
-XDUT vdd 0 iref vcm rngq clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 iout duidac_core
-
-.option method=gear reltol=1e-4
-.control
-set wr_singlescale
-set wr_vecnames
-save v(clk) i(vsup) i(v.xdut.xan.vdmp)
-tran 100n 117u 0 500n
-let idd = -i(vsup)
-let idump = i(v.xdut.xan.vdmp)
-wrdata supply.dat v(clk) idd idump
-.endc
-.end

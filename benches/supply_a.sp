@@ -1,0 +1,22 @@
+* supply, first half: supply current less the steered current, high range
+
+.include whole_dac.inc
+* codes (cosim/supply_a.hex): one held through the range wait, then 18 at 1 MHz
+.model duidac_cosim d_cosim simulation="ivlng" sim_args=["supply_a.vvp"]
+
+* clock: one pulse, then 18 at 1 MHz (5 ns edges)
+Vck1 ck1 0 PULSE(0 {vdd} 2u 5n 5n 495n 1u 1)
+Vck2 cks ck1 PULSE(0 {vdd} 80u 5n 5n 495n 1u 18)
+
+* the IP's supply through Vsup, the array's dump current through VDMP in duidac_an (F11); trtol as in
+* top_high.sp
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) i(vsup) i(v.xdut.xan.vdmp)
+tran 100n 99u 0 500n
+let idd = -i(vsup)
+let idump = i(v.xdut.xan.vdmp)
+wrdata supply_a.dat v(clk) idd idump
+.endc
+.end

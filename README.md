@@ -92,9 +92,10 @@ failed stands on the pending list.
 - `spice/`: one block a file, hand-written SPICE with the reason for each size beside the device: dac_bias,
   dac_array, dac_latch, dac_lvl, dac_reg; duidac_core.sp is the analog top (included by the benches).
 - `rtl/duidac_logic.sv`: input register, reset, range retiming, thermometer decoder.
-- `benches/`: plain ngspice decks, one a bench. The top bench is two decks, top_high.sp and top_low.sp, with
-  the set-up they share in top_rig.inc; benches/top.sh runs them side by side. `benches/cosim/`: the logic's
-  co-simulation (d_cosim with Icarus) and the code sequences.
+- `benches/`: plain ngspice decks, one a bench. The top and supply benches are two decks each (top_high.sp and
+  top_low.sp, supply_a.sp and supply_b.sp) with the set-up they share in whole_dac.inc; benches/halves.sh runs
+  a bench's two halves side by side. `benches/cosim/`: the logic's co-simulation (d_cosim with Icarus) and the
+  code sequences.
 - `tools/`: measurement code (INL and DNL, main-function error, settling, per-code supply average, phase margin)
   with its tests (`make test`).
 - `signoff/`: duidac.toml (kind models), the locked duidac.limits.toml, and pending.

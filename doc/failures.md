@@ -142,7 +142,7 @@ Each entry: what failed, its cause, its fix. Figures come from hand runs of sing
     time points. Runs, each recorded:
     - The whole top bench with KLU and xtrtol=7: 26.1 CPU-min at tt (11,910 time points) and 29.6 at
       fast_hot, with seven runs sharing the machine. The CI run before, without either, took 21 to 31.
-    - The top bench split in two halves (benches/top.sh), with KLU and xtrtol=7: both halves stopped at
+    - The top bench split in two halves (benches/halves.sh), with KLU and xtrtol=7: both halves stopped at
       slow_cold with "timestep too small" at 2.5 us, the first falling clock edge. Runs to 6 us: xtrtol 5
       and 7 stop there, xtrtol 1, 2, 3 and 4 run (453, 357, 314 and 291 time points), KLU makes no
       difference.
@@ -155,5 +155,5 @@ Each entry: what failed, its cause, its fix. Figures come from hand runs of sing
     the solver's time-step control is at fault, not the circuit's function. Without xtrtol a clocked microsecond
     costs about 295 time points against 160 with xtrtol=7, almost all of them within the 5 ns clock ramps.
     Fix: the top, settle and startup benches run with ngspice's own trtol for XSPICE circuits. So that CI
-    stays within its time, the top bench runs as two transients side by side (benches/top.sh: the
+    stays within its time, the top bench runs as two transients side by side (benches/halves.sh: the
     high-range half and the low-range half, each from reset).
