@@ -55,24 +55,22 @@ wire loads; 'Where' names the corner (and mismatch sample) of the worst value.
 <!-- results: end -->
 
 Rows not met yet, and parts not built yet, stand in `signoff/pending` with their reasons; CI prints that list.
-Today: the inl row (6 or 7 of its 30 mismatch samples give no figure: their DC operating points do not
-converge; the others read at most 0.243 LSB), the model, the logic bench, the flow, the drawn array and its
-extracted rows, three of the four planted faults, and the datasheet. The 256-code supply sweep, kept out of
-CI for its run time, is recorded in doc/supply_full.md. A whole CI run took about 41 minutes on 8 cores;
-the top bench, 21 to 31 CPU-minutes a corner, is its longest part.
-Each bench's CPU time per run, measured in `signoff sim` runs of one bench at one corner while the machine ran
-other jobs (one ngspice thread a run, schematics):
+Every row that has a bench is met at all its corners. Pending are the model, the logic bench, the flow, the
+drawn array and its extracted rows, three of the four planted faults, and the datasheet. The 256-code supply
+sweep, kept out of CI for its run time, is recorded in doc/supply_full.md.
 
-| bench | what it runs | CPU a run |
+Mismatch, from the inl row's 30 fixed-seed samples at slow_cold in the same CI run (schematic): every sample
+gives a figure. The worst |INL| is 0.263 LSB and the worst |DNL| 0.197 LSB in the low range, 0.187 and 0.144 LSB
+in the high range. Over those samples the high range's full scale spreads with a sigma of 3.97 %, and the ratio
+of the two full scales lies between 3.942 and 4.033 (sigma 0.53 %). The range_ratio row is judged at the three
+corners without mismatch.
+
+@CITIME@
+
+| bench | what it runs | wall time a run in that CI run |
 |---|---|---|
-| top | whole DAC with its logic, 35 codes in each range and two range waits, 252 us | 21 to 31 min |
-| linearity | DC: codes 0, 255, 127, 128 in each range, 19 cell currents; also 30 mismatch samples at slow_cold | 35 s (tt), 1 to 5 min a sample (one reaches the 30 min limit) |
-| compliance | DC: code 255, output and vcm 0.65 to 0.9 V, both ranges | 20 s |
-| settle | two major-carry steps, high range | 75 s |
-| supply | 36 codes (every bit, every MSB carry) at 1 MHz, high range | 10.5 min |
-| loop | three loops, 8 conditions, Tian / voltage injection | 2.5 to 3.2 min |
-| startup | three power cycles: codes 0 and 255, clock 20 us late | about 2 min |
-| supply_full (`make supply-full`, not in CI) | all 256 codes at 1 MHz | about 73 min |
+@BENCHTABLE@
+| supply_full (`make supply-full`, not in CI) | all 256 codes at 1 MHz | about 73 CPU-min (doc/supply_full.md) |
 
 ## Use
 
@@ -80,8 +78,8 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Icar
 under PDK_ROOT, and `signoff`):
 
 - `make sim` runs the whole DAC with its logic at typical (the top bench) and prints its table.
-- `make check` builds the logic's co-simulation, runs the measurement code's tests, then `signoff run` on every
-  configuration in signoff/, and prints signoff/pending.
+- `make check` builds the logic's co-simulation, then runs the measurement code's tests beside `signoff run` on
+  every configuration in signoff/, and prints signoff/pending.
 
 `signoff` is the project's sign-off command, a tool the project needs (installed on the machine, not in this
 repository). Its last line is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that
@@ -98,5 +96,6 @@ failed stands on the pending list.
   code sequences.
 - `tools/`: measurement code (INL and DNL, main-function error, settling, per-code supply average, phase margin)
   with its tests (`make test`).
-- `signoff/`: duidac.toml (kind models), the locked duidac.limits.toml, and pending.
+- `signoff/`: duidac.toml (kind models), the locked duidac.limits.toml, the locked dac_array.limits.toml (for the
+  drawn array's own configuration, which comes with the layout), and pending.
 - `doc/`: design_review.rst (the review's findings and the runs that cover them), failures.md, supply_full.md.

@@ -117,7 +117,8 @@ Each entry: what failed, its cause, its fix. Figures come from hand runs of sing
       to a transient operating point.
     Cause: Newton from one point to the next does not converge in this circuit (1,024 stacked
     weak-inversion devices, two high-gain loops) within the DC tolerances, and each fallback starts
-    from nothing. Fix: the linearity bench is a transient. In each range it powers the DAC up from 0 V,
+    from nothing. Item 23 suggests that vntol 1e-9 made that convergence harder; a DC run at the
+    default vntol was not tried. Fix: the linearity bench is a transient. In each range it powers the DAC up from 0 V,
     holds code 0 until 150.5 us and then codes 255, 127 and 128 for 10 us each, and the codes are read
     at the end of their holds. Every code is reached through the circuit's own start-up and steering,
     and tools/linearity.py refuses a run whose dump node or full scale is out of its working state.
@@ -131,9 +132,10 @@ Each entry: what failed, its cause, its fix. Figures come from hand runs of sing
     bench runs at reltol 1e-5 with the default vntol.
 24. **Code ramps of 2 us through the level stages stopped the linearity transient** with "timestep too
     small ... trouble with node vdd" at 150.7 us, inside the ramp from code 0 to 255 (slow_cold, seed 5,
-    high range). The same sample with 20 ns ramps ran through. Not explained. It is the class of design
-    review item R4, which saw the same stop in a deck that stepped static codes. The bench keeps 20 ns code
-    edges.
+    high range). The same sample with 20 ns ramps ran through. The deck has no XSPICE device, so ngspice
+    keeps trtol at 7, the tolerance that stops the clocked benches (item 25); a lower trtol was not tried
+    here. Design review item R4 saw the same stop in a deck that stepped static codes. The bench keeps
+    20 ns code edges.
 
 ## Top bench time
 
@@ -154,6 +156,6 @@ Each entry: what failed, its cause, its fix. Figures come from hand runs of sing
     level stages and switch pairs change together, and a tighter tolerance moves it or removes it, so
     the solver's time-step control is at fault, not the circuit's function. Without xtrtol a clocked microsecond
     costs about 295 time points against 160 with xtrtol=7, almost all of them within the 5 ns clock ramps.
-    Fix: the top, settle and startup benches run with ngspice's own trtol for XSPICE circuits. So that CI
-    stays within its time, the top bench runs as two transients side by side (benches/halves.sh: the
-    high-range half and the low-range half, each from reset).
+    Fix: the top, settle and startup benches run with ngspice's own trtol for XSPICE circuits. To shorten
+    CI's wall time, the top bench runs as two transients side by side (benches/halves.sh: the high-range
+    half and the low-range half, each from reset), and so does the supply bench (18 codes a half).
