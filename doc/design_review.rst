@@ -6,7 +6,8 @@ hand calculation against the kit's figures; nothing was simulated then. Each fin
 case of the plan, the fix the plan took, and the bench or run of this project that covers it, with what
 that run showed. A second review of the plan added case R2-1, and a review of the first cut that landed
 added R1 to R8; the rows below hold those that have a run so far. Figures name their run; all are on
-schematics (no block is drawn yet).
+schematics with estimated wire loads (no block is drawn yet). "CI run of 0eb701e" is `.ci/run` in a clean clone
+of that commit; hand runs are `signoff sim` runs of one bench.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +26,7 @@ schematics (no block is drawn yet).
      - rng goes through the input register (rngq); the top bench stops its clock and waits 78 us after the
        first range change and 100 us after the second before it judges codes; range_settle_us is printed.
      - top bench (func_tt, func), figure range_settle_us; logic rngq retimed in rtl/duidac_logic.sv.
-       @CI@: fn_err_lsb 0.024, 0.016, 0.074 LSB; range_settle_us 70.4, 67.4, 80.9 us (tt, slow_cold, fast_hot): over the plan's 50 us budget, inside the bench's waits of 78 and 101 us; open.
+       CI run of 0eb701e: fn_err_lsb 0.024, 0.016, 0.074 LSB; range_settle_us 70.4, 67.4, 80.9 us (tt, slow_cold, fast_hot): over the plan's 50 us budget, inside the bench's waits of 78 and 101 us; open.
    * - F2
      - serious
      - A 10 um unit has Vth near 0.2 V, so vbn is 0.05 to 0.2 V in weak inversion and a diode replica
@@ -36,7 +37,7 @@ schematics (no block is drawn yet).
        2u/10u devices in series, since a single 8u/10u device needs vbn below 0 V at ff, 85 C
        (doc/failures.md, 1).
      - compliance bench (range_ratio) at every corner; loop bench (loop_stability); startup bench.
-       CI run: fs_ratio 3.992 (tt), 3.988 (slow_cold), 3.979 (fast_hot); replica-loop margin 66.3, 68.7, 61.8 deg; start-up ready in 72.6, 62.5, 81.3 us.
+       CI run of 0eb701e: fs_ratio 3.992 (tt), 3.988 (slow_cold), 3.979 (fast_hot); replica-loop margin 66.3, 68.7, 61.8 deg; start-up ready in 72.6, 62.5, 81.3 us.
    * - F3
      - serious
      - Short switches (Vth 0.55 to 0.6 V) put vdrvh near 1.04 V at ss, 1.08 V: no headroom, node-X window
@@ -44,7 +45,7 @@ schematics (no block is drawn yet).
      - Switches of L = 1 um (0.5 um of W per unit); X set near 0.40 V by a replica (rppd chain), vdrvh =
        X + Vgs of a unit switch.
      - compliance bench at slow_cold (output 0.65 V) prints node-X margins (x_margin_cas_mv,
-       x_margin_sw_mv). CI run at 0.65 V output: cascode drain-source 212, 222, 197 mV and on-switch drain-source 242, 225, 268 mV (tt, slow_cold, fast_hot). The crossings ss/1.32 V/85 C and ff/1.08 V/-20 C were run by hand on the bias only (S 0.150 V, X 0.352 V at ff/1.08 V/-20 C: at the window's edges).
+       x_margin_sw_mv). CI run of 0eb701e at 0.65 V output: cascode drain-source 212, 222, 197 mV and on-switch drain-source 242, 225, 268 mV (tt, slow_cold, fast_hot). The crossings ss/1.32 V/85 C and ff/1.08 V/-20 C were run by hand on the bias only (S 0.150 V, X 0.352 V at ff/1.08 V/-20 C: at the window's edges).
    * - F4
      - serious
      - Static linearity through master-slave latches has no DC state; as a transient it costs about 9
@@ -54,19 +55,19 @@ schematics (no block is drawn yet).
      - linearity bench. A DC sweep of all codes turned out far too slow (doc/failures.md, 2): the bench
        reads each cell's output-switch current at codes 0 and 255 and checks codes 127 and 128. It is a
        transient from power-up with each code held 10 us, since DC could not start from the circuit's own
-       state (R1). @CI@: DNL 0.0067 / 0.0050 LSB (high / low, tt), 0.0117 / 0.0058 (fast_hot); check
+       state (R1). CI run of 0eb701e: DNL 0.0067 / 0.0050 LSB (high / low, tt), 0.0117 / 0.0058 (fast_hot); check
        codes within 0.011 LSB of the cell sums.
    * - F5
      - serious
      - Regulator at vcm 0.9 V, code 0, ss, 1.08 V, -20 C: a long low-Vth input pair leaves the output-side
        device out of saturation; loop gain collapses and dump sags.
      - Input pair 1u/4u (Vgs near 0.43 V at ss, cold), pass 100u/0.5u in weak inversion, bleed 3 uA.
-     - loop bench at slow_cold with vcm 0.9 V and code 0; compliance bench at 0.9 V. CI run: regulator margins 82 to 93 deg at every corner, vcm 0.65 and 0.9 V, codes 0 and 255; dump within 2.5 mV of vcm over the compliance sweep.
+     - loop bench at slow_cold with vcm 0.9 V and code 0; compliance bench at 0.9 V. CI run of 0eb701e: regulator margins 82 to 93 deg at every corner, vcm 0.65 and 0.9 V, codes 0 and 255; dump within 2.5 mV of vcm over the compliance sweep.
    * - F6
      - minor
      - gm/I is 34 /V at 15.6 nA, -20 C: at 50 um2 the stretch INL row fails about one seed set in four.
      - Unit gate area 80 um2 (four 2u/10u in series).
-     - linearity bench, 30 mismatch samples at slow_cold (rows inl, inl_stretch). @CI@: every sample gives
+     - linearity bench, 30 mismatch samples at slow_cold (rows inl, inl_stretch). CI run of 0eb701e: every sample gives
        a figure; |INL| 0.103 to 0.263 LSB (low range, binding 1 LSB and stretch 0.5 both met), worst
        |DNL| 0.197 LSB.
    * - F7
@@ -74,14 +75,14 @@ schematics (no block is drawn yet).
      - 10 x decoupling of vdrvh droops 82 to 91 mV when all cells switch; node X follows.
      - vdrvh is driven by a buffer (5T OTA and PMOS pass) with 19.8 pF of MIM.
      - settle bench (settle); top bench. Hand runs of the bias: droop 17 mV, back within 1 mV in 0.41 us
-       at worst. CI run: t_settle_us 0.017, 0.022, 0.011 us (tt, slow_cold, fast_hot).
+       at worst. CI run of 0eb701e: t_settle_us 0.0168, 0.0212, 0.0098 us (tt, slow_cold, fast_hot).
    * - F8
      - minor
      - Regulator: second pole ignored the pass-gate capacitance; the nulling resistor below 1/gm of the
        pass at the bleed when hot (right-half-plane zero); a break at the pass gate misreads the loop.
      - Loop broken at the OTA's dump-side input gate (zero-volt probe, Tian's double injection with the
        current injected at the dump port); Rz about 1.6/gm2 at 3 uA, 85 C, bcs.
-     - loop bench (loop_stability). CI run: one unity-gain crossing for every loop and condition; pm_min_deg 66.3, 68.7, 61.8 deg (set by the bias replica loop; the regulator's worst is 82.4 deg).
+     - loop bench (loop_stability). CI run of 0eb701e: one unity-gain crossing for every loop and condition; pm_min_deg 66.3, 68.7, 61.8 deg (set by the bias replica loop; the regulator's worst is 82.4 deg).
    * - F9
      - minor
      - compliance_low's limit is 7.8 nA; reltol 1e-3 allows 4 nA a point.
@@ -99,7 +100,7 @@ schematics (no block is drawn yet).
        falling clock edge, for ever with no clock.
      - rst_n resets every dac_latch to the dump side, asynchronously.
      - startup bench, case with the clock 20 us late: the largest output current from the end of each
-       supply ramp to the first falling clock edge (i_reset_max_na). @CI@: 1.7, 0.85, 3.3 nA (tt,
+       supply ramp to the first falling clock edge (i_reset_max_na). CI run of 0eb701e: 1.7, 0.85, 3.3 nA (tt,
        slow_cold, fast_hot), against an LSB of 15.6 nA; t_ready_us 72.6, 62.5, 81.3 us.
    * - F11
      - minor
@@ -108,7 +109,7 @@ schematics (no block is drawn yet).
      - Average over each code period, less the array's dump current read through a zero-volt source
        (VDMP in duidac_an).
      - supply bench (supply) and tools/test_supply_avg.py (a known average, a spike that is averaged
-       out). @CI@ at tt: idd_max_ua @SUPPLY@ over the 36 codes of every bit and MSB carry; the 256-code
+       out). CI run of 0eb701e at tt: idd_max_ua 12.49 (code 16) over the 36 codes of every bit and MSB carry; the 256-code
        sweep outside CI read 12.489 uA (doc/supply_full.md).
    * - R2-1
      - serious
@@ -118,7 +119,7 @@ schematics (no block is drawn yet).
      - Rz about 22 kOhm, Cc 0.6 pF, gm1 6 to 9 uS: the plateau gm1 x Rz stays near 0.2. pm_min_deg is the
        worst margin over every unity-gain crossing of every loop (tools/phase_margin.py).
      - tools/test_phase_margin.py holds the plan's case (crossings at 142.7, 160.1 and 47.1 deg: the worst
-       is the last); loop bench. CI run: the regulator crosses unity once everywhere, 82 to 93 deg; its loop gain stays below 0.35 above three times the crossover.
+       is the last); loop bench. CI run of 0eb701e: the regulator crosses unity once everywhere, 82 to 93 deg; its loop gain stays below 0.35 above three times the crossover.
    * - R1
      - serious
      - A DC point that ngspice reaches only through its transient fallback is taken as a figure: the
@@ -129,7 +130,7 @@ schematics (no block is drawn yet).
        from vcm at a code or whose full scale is more than 10 % from nominal. ngspice cannot start a DC
        analysis from a given state (doc/failures.md, 22, three attempts). The compliance bench is still a
        DC sweep: open.
-     - linearity bench, 30 mismatch samples at slow_cold (rows inl, inl_stretch). @CI@: every sample gives a figure,
+     - linearity bench, 30 mismatch samples at slow_cold (rows inl, inl_stretch). CI run of 0eb701e: every sample gives a figure,
        |INL| 0.103 to 0.263 LSB; no run was refused by the state checks. The compliance
        crossing ss, 1.32 V, -20 C has not been run again: open.
    * - R4
@@ -140,7 +141,7 @@ schematics (no block is drawn yet).
      - Cause found in the time-step control: with xtrtol=7 (settle, startup) or 3 and more (top) the
        clocked benches stop at a falling clock edge, with ngspice's own trtol for XSPICE circuits they run
        (doc/failures.md, 25). Every clocked bench now keeps that trtol; the top bench runs as two halves
-       side by side to stay within CI's time. The linearity bench keeps 20 ns code edges, since 2 us
+       side by side to shorten CI's wall time. The linearity bench keeps 20 ns code edges, since 2 us
        ramps stopped it the same way (doc/failures.md, 24); the static-code deck of the review was not
        run again.
      - settle and top benches at ss, 1.08 V, 85 C, hand runs (signoff sim --corner slow_cold --at
@@ -152,9 +153,13 @@ schematics (no block is drawn yet).
      - A CI run took about 41 minutes on 8 cores: the top bench 21 to 31 CPU-minutes a corner, and
        linearity mismatch samples of 1 to 5 minutes, one reaching the 30-minute limit.
      - The top bench is two transients run side by side (benches/halves.sh), each from reset: the high-range
-       half and the low-range half, with KLU; the linearity bench is a transient of about 1.5 CPU-minutes
-       a run at reltol 1e-5 and ngspice's default vntol (doc/failures.md, 23).
-     - @R7_CI@
+       half and the low-range half, with KLU; the supply bench likewise, 18 codes a half. The linearity
+       bench is a transient at reltol 1e-5 and ngspice's default vntol (doc/failures.md, 23), 1.8 to 2.4
+       minutes a run in CI. make check runs the measurement tests beside the sign-off run.
+     - CI run of 0eb701e: 35.5 minutes (45.2 for the commit before the supply bench was split), on a
+       machine that runs the earlier linearity bench in 64 s where 35 s had been recorded. The top bench's
+       halves take 29 to 30 minutes in it; the run ends with the last start-up run and the planted
+       fault. Over the 30-minute target: open.
    * - R8
      - minor
      - Rows F10 and F11 quoted F1's result; doc/failures.md numbered 15 and 16 twice.

@@ -32,19 +32,19 @@ wire loads; 'Where' names the corner (and mismatch sample) of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.024394 | LSB | tt | 0.024394 | 0.024394 | met on the schematic |
-| Main function at every corner: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.074026 | LSB | fast_hot | 0.015178 | 0.074026 | met on the schematic |
+| Main function at typical: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.023631 | LSB | tt | 0.023631 | 0.023631 | met on the schematic |
+| Main function at every corner: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.073689 | LSB | fast_hot | 0.015848 | 0.073689 | met on the schematic |
 | \|DNL\|, low range (4 uA), extracted array | at most 0.5 | 0.006606 | LSB | slow_cold | 0.004969 | 0.006606 | met on the schematic |
-| \|DNL\|, high range (16 uA), extracted array | at most 0.5 | 0.01165 | LSB | fast_hot | 0.006189 | 0.01165 | met on the schematic |
-| \|INL\|, low range, every sample of a fixed-seed 30-sample mismatch run, slow corner, 1.08 V, -20 C | at most 1 |  | LSB |  |  |  | not measured |
-| \|INL\| at most 0.5 LSB over the same 30-sample run (stretch) | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
+| \|DNL\|, high range (16 uA), extracted array | at most 0.5 | 0.011651 | LSB | fast_hot | 0.006188 | 0.011651 | met on the schematic |
+| \|INL\|, low range, every sample of a fixed-seed 30-sample mismatch run, slow corner, 1.08 V, -20 C | at most 1 | 0.26274 | LSB | slow_cold sample 29 | 0.10262 | 0.26274 | met on the schematic |
+| \|INL\| at most 0.5 LSB over the same 30-sample run (stretch) | at most 0.5 | 0.26274 | LSB | slow_cold sample 29 | 0.10262 | 0.26274 | met on the schematic (stretch) |
 | Full-scale change as output and dump node move from 0.65 to 0.9 V, low range | at most 0.5 | 0.027879 | LSB | fast_hot | 0.011971 | 0.027879 | met on the schematic |
 | Full-scale change as output and dump node move from 0.65 to 0.9 V, high range | at most 0.5 | 0.055371 | LSB | fast_hot | 0.012196 | 0.055371 | met on the schematic |
 | Full-scale ratio of the high range to the low range, output at 0.75 V | at least 3.96, at most 4.04 | 3.9794 |  | fast_hot | 3.9794 | 3.9924 | met on the schematic |
-| Major-carry step (127 to 128 and back), high range, into 1 kOhm and 5 pF held at 0.75 V: time from the switching clock edge to within 0.5 LSB, extracted array | at most 1 | 0.0215 | us | slow_cold | 0.0109 | 0.0215 | met on the schematic |
+| Major-carry step (127 to 128 and back), high range, into 1 kOhm and 5 pF held at 0.75 V: time from the switching clock edge to within 0.5 LSB, extracted array | at most 1 | 0.0212 | us | slow_cold | 0.0098 | 0.0212 | met on the schematic |
 | Supply current less the current steered to the output or the dump node, worst code, high range | at most 40 | 12.49 | uA | tt | 12.49 | 12.49 | met on the schematic |
 | Worst phase margin of every feedback loop of the IP (the dump-node regulator, the bias replica loop and any other), at codes 0 and 255, both ranges, vcm 0.65 and 0.9 V | at least 45 | 61.79 | deg | fast_hot | 61.79 | 68.69 | met on the schematic |
-| From the end of a 10 us supply ramp, with the reference present and the logic in reset, to the output within 0.5 LSB of its final current and the dump node within 10 mV of vcm; worst of codes 0 and 255 and of a clock that starts late | at most 100 | 81.339 | us | fast_hot | 62.456 | 81.339 | met on the schematic |
+| From the end of a 10 us supply ramp, with the reference present and the logic in reset, to the output within 0.5 LSB of its final current and the dump node within 10 mV of vcm; worst of codes 0 and 255 and of a clock that starts late | at most 100 | 81.336 | us | fast_hot | 62.455 | 81.336 | met on the schematic |
 | \|Model full-scale current minus transistors'\|, low range, as a share of the transistors' | at most 1 |  | % |  |  |  | not measured |
 | \|Model full-scale current minus transistors'\|, high range, as a share of the transistors' | at most 1 |  | % |  |  |  | not measured |
 | Failures of the self-checking logic bench and of the reset test that fails on any unknown output | at most 0 |  |  |  |  |  | not measured |
@@ -65,11 +65,22 @@ in the high range. Over those samples the high range's full scale spreads with a
 of the two full scales lies between 3.942 and 4.033 (sigma 0.53 %). The range_ratio row is judged at the three
 corners without mismatch.
 
-@CITIME@
+The figures above are from a CI run (`.ci/run` in a clean clone of commit 0eb701e), which took 35.5 minutes
+on this machine's 8 cores, more than the 30 the project aims at. The machine ran the earlier linearity bench at
+typical in 64 s with nothing else running, where 35 s had been recorded for it, so its runs are about 1.8 times
+as long as those of the earlier records. The three top benches run to 29 to 30 minutes. The last start-up run
+can start only at 28 minutes, when a slot frees, and the planted fault's compliance runs follow it. Wall times
+of each run inside that CI run, where up to twelve ngspice processes shared the 8 cores, one thread each:
 
 | bench | what it runs | wall time a run in that CI run |
 |---|---|---|
-@BENCHTABLE@
+| top | whole DAC with its logic: two transients side by side, each from reset (high-range half: 35 codes, 116 us; low-range half: 35 codes after a range change, 218 us) | 29.2 / 29.1 / 30.3 min (tt / slow_cold / fast_hot) |
+| linearity | transient from power-up in each range, codes 0, 255, 127, 128 held 10 us, 19 cell currents; also 30 mismatch samples at slow_cold | 2.1 / 2.2 / 1.8 min (tt / slow_cold / fast_hot); samples 1.8 to 2.4 min |
+| compliance | DC: code 255, output and vcm 0.65 to 0.9 V, both ranges | 0.8 / 1.1 / 1.1 min (tt / slow_cold / fast_hot) |
+| settle | two major-carry steps, high range | 5.0 / 5.2 / 5.6 min (tt / slow_cold / fast_hot) |
+| supply | 36 codes (every bit, every MSB carry) at 1 MHz, high range: two transients of 18 codes side by side | 14.7 min (tt) |
+| loop | three loops, 8 conditions, Tian / voltage injection | 7.2 / 9.4 / 8.4 min (tt / slow_cold / fast_hot) |
+| startup | three power cycles: codes 0 and 255, clock 20 us late | 8.0 / 7.5 / 5.2 min (tt / slow_cold / fast_hot) |
 | supply_full (`make supply-full`, not in CI) | all 256 codes at 1 MHz | about 73 CPU-min (doc/supply_full.md) |
 
 ## Use
