@@ -1,4 +1,4 @@
-* supply_full: the supply bench (benches/supply.sp) over all 256 codes in ascending order: a longer sweep,
+* supply_full: the supply bench (benches/supply_a.sp, supply_b.sp) over all 256 codes in ascending order: a longer sweep,
 * run by make supply-full outside CI (about 73 CPU-minutes in one run); its result is recorded in doc/supply_full.md.
 *
 * duidac_core with its logic in co-simulation, as the top bench (benches/whole_dac.inc). Codes

@@ -1,8 +1,9 @@
 # Supply current over all 256 codes (make supply-full)
 
-The supply bench in CI (benches/supply.sp) steps through 36 codes: every bit alone and every MSB carry.
-`make supply-full` runs the same bench over all 256 codes in ascending order (benches/supply_full.sp), a
-longer sweep kept outside CI. Its one recorded run:
+The supply bench in CI (benches/supply_a.sp and supply_b.sp, side by side) steps through 36 codes: every bit alone and every MSB carry.
+`make supply-full` runs the same circuit and logic over all 256 codes in ascending order, in one transient
+with ngspice's default solver where the CI bench uses KLU (benches/supply_full.sp), a longer sweep kept
+outside CI. Its one recorded run:
 
 | run | corner | codes | idd_max_ua (code) | idd_min_ua | CPU |
 |---|---|---|---|---|---|
