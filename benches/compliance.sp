@@ -115,5 +115,7 @@ let dump_err_mv = 1000 * max($dd_h, $dd_l)
 let lsb_high_na = 1e9 * lsb_h
 let lsb_low_na = 1e9 * lsb_l
 print dfs_high_lsb dfs_low_lsb fs_ratio x_margin_cas_mv x_margin_sw_mv dump_err_mv lsb_high_na lsb_low_na
+* CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)
+rusage time
 .endc
 .end

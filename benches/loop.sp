@@ -152,5 +152,7 @@ foreach code 0 255
     end
   end
 end
+* CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)
+rusage time
 .endc
 .end

@@ -18,5 +18,7 @@ tran 100n 99u 0 500n
 let idd = -i(vsup)
 let idump = i(v.xdut.xan.vdmp)
 wrdata supply_b.dat v(clk) idd idump
+* CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)
+rusage time
 .endc
 .end

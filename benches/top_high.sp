@@ -16,5 +16,7 @@ set wr_vecnames
 save v(clk) i(vio)
 tran 100n 116u 0 500n
 wrdata top_high.dat v(clk) i(vio)
+* CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)
+rusage time
 .endc
 .end

@@ -17,5 +17,7 @@ set wr_vecnames
 save v(clk) i(vio)
 tran 100n 218u 0 500n
 wrdata top_low.dat v(clk) i(vio)
+* CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)
+rusage time
 .endc
 .end

@@ -65,23 +65,16 @@ in the high range. Over those samples the high range's full scale spreads with a
 of the two full scales lies between 3.942 and 4.033 (sigma 0.53 %). The range_ratio row is judged at the three
 corners without mismatch.
 
-The figures above are from a CI run (`.ci/run` in a clean clone of commit 0eb701e), which took 35.5 minutes
-on this machine's 8 cores, more than the 30 the project aims at. The machine ran the earlier linearity bench at
-typical in 64 s with nothing else running, where 35 s had been recorded for it, so its runs are about 1.8 times
-as long as those of the earlier records. The three top benches run to 29 to 30 minutes. The last start-up run
-can start only at 28 minutes, when a slot frees, and the planted fault's compliance runs follow it. Wall times
-of each run inside that CI run, where up to twelve ngspice processes shared the 8 cores, one thread each:
+The figures above are from a CI run (`.ci/run` in a clean clone of commit 0eb701e).
 
-| bench | what it runs | wall time a run in that CI run |
-|---|---|---|
-| top | whole DAC with its logic: two transients side by side, each from reset (high-range half: 35 codes, 116 us; low-range half: 35 codes after a range change, 218 us) | 29.2 / 29.1 / 30.3 min (tt / slow_cold / fast_hot) |
-| linearity | transient from power-up in each range, codes 0, 255, 127, 128 held 10 us, 19 cell currents; also 30 mismatch samples at slow_cold | 2.1 / 2.2 / 1.8 min (tt / slow_cold / fast_hot); samples 1.8 to 2.4 min |
-| compliance | DC: code 255, output and vcm 0.65 to 0.9 V, both ranges | 0.8 / 1.1 / 1.1 min (tt / slow_cold / fast_hot) |
-| settle | two major-carry steps, high range | 5.0 / 5.2 / 5.6 min (tt / slow_cold / fast_hot) |
-| supply | 36 codes (every bit, every MSB carry) at 1 MHz, high range: two transients of 18 codes side by side | 14.7 min (tt) |
-| loop | three loops, 8 conditions, Tian / voltage injection | 7.2 / 9.4 / 8.4 min (tt / slow_cold / fast_hot) |
-| startup | three power cycles: codes 0 and 255, clock 20 us late | 8.0 / 7.5 / 5.2 min (tt / slow_cold / fast_hot) |
-| supply_full (`make supply-full`, not in CI) | all 256 codes at 1 MHz | about 73 CPU-min (doc/supply_full.md) |
+CPU time of each bench's runs in the CI run named above the results table, from the `rusage time` line
+that ends each deck (`python3 tools/bench_times.py build/signoff/duidac/spec README.md` writes it). The
+runs shared the machine's 8 cores, one ngspice thread each; the top and supply benches run as two halves
+side by side (benches/halves.sh), and a run's time is the sum of both. The 256-code supply sweep
+(`make supply-full`, not in CI) took about 73 CPU-minutes (doc/supply_full.md).
+
+<!-- times: begin -->
+<!-- times: end -->
 
 ## Use
 

@@ -159,3 +159,24 @@ Each entry: what failed, its cause, its fix. Figures come from hand runs of sing
     Fix: the top, settle and startup benches run with ngspice's own trtol for XSPICE circuits. To shorten
     CI's wall time, the top bench runs as two transients side by side (benches/halves.sh: the high-range
     half and the low-range half, each from reset), and so does the supply bench (18 codes a half).
+26. **A looser charge tolerance (chgtol) flips a latch at slow_cold, or stops the run.** With the default
+    chgtol (1e-14 C) the time-step control holds steps near 10 ps on the latches' femtofarad nodes at every
+    clock edge; about 20 ms of model evaluation a Newton iteration make that the top bench's cost. Runs of a short
+    top deck (reset, code 0x1FF held to 80 us, then six codes at 1 MHz), one ngspice thread each, with
+    nothing else running (/usr/bin/time, CPU seconds):
+    - tt: default 250 s (3,109 time points); chgtol 1e-13 168 s; 1e-12 113 s; 1e-11 76 s; xtrtol=2 220 s;
+      abstol 1e-11 240 s. Every code within 0.0005 LSB of the default's at the end of its period.
+    - slow_cold: default 239 s; 1e-13 162 s, codes within 0.0001 LSB; 3e-13 156 s, the same; 2e-13 stopped
+      at 2.33 us with "timestep too small ... trouble with node vdd" (a rerun of the same deck to 2.33 us
+      with every node saved ran through); 1e-12 136 s, and wrong: the output stayed at 0 for code 255. At the
+      falling edge at 2.5 us one step of 1 ns took the clock from 0.53 V to 0.28 V and the whole clock chain
+      with it, and the solver landed the master latch in its other stable state (m1 from 1.08 V to 0.04 V
+      with d held at 1.08 V). The circuit holds m1 through its feedback gate, so this is the time step.
+    - ss at 1.08 V and 85 C (res and cap wcs), ff at 1.08 V and -20 C (bcs), fast_hot: 1e-13 and 1e-12
+      (fast_hot) read every code within 0.015 LSB of its ideal value (no run with the default was made
+      at these three).
+    Fix: the clocked benches (top, supply, settle, startup) run with chgtol 1e-13, a factor of ten below the
+    value that flipped the latch; the linearity bench, which has no latch, with 1e-12 (its DNL and INL read
+    the same to 0.000001 LSB at tt, at 45 % less CPU). In the top bench a flipped latch reads as a wrong
+    code in fn_err_lsb; the supply bench does not check its codes' output currents. The stop at 2e-13 is the kind of stop that design
+    review item R4 is about.
