@@ -1,32 +1,32 @@
 * compliance: full-scale current as the output and the dump node move together from 0.65 to 0.9 V
-*
-* Code 255 in each range (all 19 level stages fed from static code levels through 1 kOhm: duidac_an);
-* the TIA's virtual ground tia is swept from 0.65 to 0.9 V in 25 mV steps and vcm follows it through the
-* TIA's 1 kOhm common-mode output, so the regulator moves the dump node with the output. Code 0 at 0.75 V
-* gives each range's end-point LSB = (I(255) - I(0)) / 255. reltol 1e-6, vntol 1e-9 (F9).
-* Figures: dfs_high_lsb, dfs_low_lsb = (largest - smallest full-scale current over the sweep) / LSB;
-* fs_ratio = (I(255) - I(0)) high / (I(255) - I(0)) low at 0.75 V; at 0.65 V (F3) the node-X margins of
-* MSB cell 1: x_margin_cas_mv = V(X) - V(S) (cascode drain-source), x_margin_sw_mv = V(iout) - V(X)
-* (on switch drain-source), and dump_err_mv, the worst |V(dump) - V(vcm)| over the sweep.
 
 .include ../spice/duidac_core.sp
 
-.csparam vddc = {vdd}  $ the corner's supply, for the alter statements below
-Vsup vsup 0 {vdd}
+* supplies and reference
+Vsup vsup 0 PWL(0 0 10u {vdd})
 Rsup vsup vdd 1  $ supply source impedance
 Vrsup vrsup 0 {vdd}  $ the reference's own supply (iref is the bench's)
 Iref vrsup iref dc 1u  $ 1 uA into the iref pin
 Rref vrsup iref 10g  $ its output impedance (a cascoded source)
 Vrng rngs 0 {vdd}  $ range: vdd = high (16 uA), 0 = low (4 uA)
 Rrng rngs rng 1k
-Vtia tia 0 0.75  $ TIA virtual ground (swept)
+
+* TIA: virtual ground stepped 0.65 to 0.9 V in 25 mV, 10 us a point, after start-up at 0.65 V; vcm follows
+* it through the common-mode output's 1 kOhm. Index k names the point (tools/compliance.py reads its end).
+Vk k 0 PWL(0 0 150.5u 0 150.52u 1 160.50u 1 160.52u 2 170.50u 2 170.52u 3 180.50u 3 180.52u 4 190.50u 4
++ 190.52u 5 200.50u 5 200.52u 6 210.50u 6 210.52u 7 220.50u 7 220.52u 8 230.50u 8 230.52u 9 240.50u 9
++ 240.52u 10 250.50u 10 250.52u 11 260.50u 11 260.52u 12)
+Vtia tia 0 PWL(0 0.65 160.50u 0.650 160.52u 0.675 170.50u 0.675 170.52u 0.700 180.50u 0.700 180.52u 0.725
++ 190.50u 0.725 190.52u 0.750 200.50u 0.750 200.52u 0.775 210.50u 0.775 210.52u 0.800 220.50u 0.800
++ 220.52u 0.825 230.50u 0.825 230.52u 0.850 240.50u 0.850 240.52u 0.875 250.50u 0.875 250.52u 0.900
++ 260.50u 0.900 260.52u 0.750)
 Rvcm tia vcm 1k  $ vcm: the TIA's common-mode output, following its virtual ground
 Vio iom iout 0  $ output (sink) current, positive into the pin
 Rtia iom tia 1k  $ TIA input
 
-* code levels: q (cells to the output) and qb (cells to dump), one source each, 1 kOhm to every stage input
-Vq qs 0 {vdd}
-Vqb qbs 0 0
+* code levels: 255 through the sweep, then 0 at 0.75 V (k = 12); q and qb one source each, 1 kOhm to every stage input
+Vq qs 0 PWL(0 {vdd} 260.50u {vdd} 260.52u 0)
+Vqb qbs 0 PWL(0 0 260.50u 0 260.52u {vdd})
 Rq1 qs q1 1k
 Rq2 qs q2 1k
 Rq3 qs q3 1k
@@ -67,54 +67,31 @@ Rqb18 qbs qb18 1k
 Rqb19 qbs qb19 1k
 XDUT vdd 0 iref vcm rng q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18 qb19 iout dump duidac_an
 
-.option reltol=1e-6 vntol=1e-9
+* reltol 1e-5: within 0.0001 LSB of 1e-6 with vntol 1e-9 in the linearity bench, at a quarter of the cost
+* chgtol 1e-12 C: no latch here (see linearity.sp)
+.option reltol=1e-5 method=gear klu chgtol=1e-12
 .control
-* each analysis makes a new plot: scalars are carried between them in variables
-alter vrng dc=$&vddc
-alter vq dc=$&vddc
-alter vqb dc=0
-dc vtia 0.65 0.9 0.025
-let t1 = vecmax(i(vio)) - vecmin(i(vio))
-set dfs_h = $&t1
-let t2 = i(vio)[4]
-set fs_h = $&t2
-let t3 = vecmax(abs(v(dump) - v(vcm)))
-set dd_h = $&t3
-let t4 = v(xdut.xarr.xc1.x)[0] - v(xdut.xarr.xc1.s)[0]
-set xc_h = $&t4
-let t5 = v(iout)[0] - v(xdut.xarr.xc1.x)[0]
-set xs_h = $&t5
+set wr_singlescale
+set wr_vecnames
+save v(k) i(vio) v(dump) v(vcm) v(iout) v(xdut.xarr.xc1.x) v(xdut.xarr.xc1.s)
+
+* high range, from power-up
+tran 0.5u 270.5u 0 1u uic
+linearize
+let iout_a = i(vio)
+let x1 = v(xdut.xarr.xc1.x)
+let s1 = v(xdut.xarr.xc1.s)
+wrdata comp_high.dat v(k) iout_a v(dump) v(vcm) v(iout) x1 s1
+
+* low range, from power-up
 alter vrng dc=0
-dc vtia 0.65 0.9 0.025
-let t1 = vecmax(i(vio)) - vecmin(i(vio))
-set dfs_l = $&t1
-let t2 = i(vio)[4]
-set fs_l = $&t2
-let t3 = vecmax(abs(v(dump) - v(vcm)))
-set dd_l = $&t3
-let t4 = v(xdut.xarr.xc1.x)[0] - v(xdut.xarr.xc1.s)[0]
-set xc_l = $&t4
-let t5 = v(iout)[0] - v(xdut.xarr.xc1.x)[0]
-set xs_l = $&t5
-alter vq dc=0
-alter vqb dc=$&vddc
-dc vtia 0.75 0.75 0.01
-let t6 = i(vio)
-set z_l = $&t6
-alter vrng dc=$&vddc
-dc vtia 0.75 0.75 0.01
-let z_h = i(vio)
-let lsb_h = ($fs_h - z_h) / 255
-let lsb_l = ($fs_l - $z_l) / 255
-let dfs_high_lsb = $dfs_h / lsb_h
-let dfs_low_lsb = $dfs_l / lsb_l
-let fs_ratio = lsb_h / lsb_l
-let x_margin_cas_mv = 1000 * min($xc_h, $xc_l)
-let x_margin_sw_mv = 1000 * min($xs_h, $xs_l)
-let dump_err_mv = 1000 * max($dd_h, $dd_l)
-let lsb_high_na = 1e9 * lsb_h
-let lsb_low_na = 1e9 * lsb_l
-print dfs_high_lsb dfs_low_lsb fs_ratio x_margin_cas_mv x_margin_sw_mv dump_err_mv lsb_high_na lsb_low_na
+tran 0.5u 270.5u 0 1u uic
+linearize
+let iout_a = i(vio)
+let x1 = v(xdut.xarr.xc1.x)
+let s1 = v(xdut.xarr.xc1.s)
+wrdata comp_low.dat v(k) iout_a v(dump) v(vcm) v(iout) x1 s1
+
 * CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)
 rusage time
 .endc

@@ -112,7 +112,7 @@ set wr_singlescale
 set wr_vecnames
 
 * high range: power up, then hold codes 0, 255, 127, 128; read at the end of each hold (tools/linearity.py)
-save v(k) i(vio) v(dump) @n.xdut.xarr.xc1.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc2.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc3.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc4.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc5.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc6.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc7.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc8.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc9.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc10.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc11.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc12.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc13.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc14.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc15.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc16.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc17.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc18.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc19.xmp.nsg13_lv_nmos[ids]
+save v(k) i(vio) v(dump) v(vcm) v(xdut.vdrvh) v(xdut.xbias.vref) @n.xdut.xarr.xc1.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc2.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc3.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc4.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc5.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc6.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc7.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc8.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc9.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc10.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc11.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc12.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc13.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc14.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc15.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc16.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc17.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc18.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc19.xmp.nsg13_lv_nmos[ids]
 tran 0.5u 180u 0 1u uic
 linearize
 let iout = i(vio)
@@ -136,10 +136,15 @@ let cell17 = @n.xdut.xarr.xc17.xmp.nsg13_lv_nmos[ids]
 let cell18 = @n.xdut.xarr.xc18.xmp.nsg13_lv_nmos[ids]
 let cell19 = @n.xdut.xarr.xc19.xmp.nsg13_lv_nmos[ids]
 wrdata lin_high.dat v(k) iout v(dump) cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 cell19
+* offsets at the end of the run (code 128): regulator (dump from vcm) and vdrvh buffer (from its reference)
+let last = length(time) - 1
+let dump_off_high_mv = 1000 * (v(dump)[last] - v(vcm)[last])
+let vdrvh_off_high_mv = 1000 * (v(xdut.vdrvh)[last] - v(xdut.xbias.vref)[last])
+print dump_off_high_mv vdrvh_off_high_mv
 
 * low range
 alter vrng dc=0
-save v(k) i(vio) v(dump) @n.xdut.xarr.xc1.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc2.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc3.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc4.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc5.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc6.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc7.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc8.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc9.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc10.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc11.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc12.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc13.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc14.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc15.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc16.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc17.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc18.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc19.xmp.nsg13_lv_nmos[ids]
+save v(k) i(vio) v(dump) v(vcm) v(xdut.vdrvh) v(xdut.xbias.vref) @n.xdut.xarr.xc1.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc2.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc3.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc4.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc5.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc6.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc7.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc8.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc9.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc10.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc11.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc12.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc13.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc14.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc15.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc16.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc17.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc18.xmp.nsg13_lv_nmos[ids] @n.xdut.xarr.xc19.xmp.nsg13_lv_nmos[ids]
 tran 0.5u 180u 0 1u uic
 linearize
 let iout = i(vio)
@@ -163,6 +168,11 @@ let cell17 = @n.xdut.xarr.xc17.xmp.nsg13_lv_nmos[ids]
 let cell18 = @n.xdut.xarr.xc18.xmp.nsg13_lv_nmos[ids]
 let cell19 = @n.xdut.xarr.xc19.xmp.nsg13_lv_nmos[ids]
 wrdata lin_low.dat v(k) iout v(dump) cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 cell16 cell17 cell18 cell19
+* offsets at the end of the run (code 128): regulator (dump from vcm) and vdrvh buffer (from its reference)
+let last = length(time) - 1
+let dump_off_low_mv = 1000 * (v(dump)[last] - v(vcm)[last])
+let vdrvh_off_low_mv = 1000 * (v(xdut.vdrvh)[last] - v(xdut.xbias.vref)[last])
+print dump_off_low_mv vdrvh_off_low_mv
 * CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)
 rusage time
 .endc

@@ -37,8 +37,7 @@ Rrst rsts rst_n 1k
 XLOG vdl 0 clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 rngq logic_drive
 XDUT vdd 0 iref vcm rngq clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 iout duidac_core
 
-* chgtol 1e-13 C: a third fewer time points at the clock edges, codes unchanged (see whole_dac.inc)
-.option method=gear reltol=1e-4 klu chgtol=1e-13
+.option method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -30,10 +30,6 @@ Rrst rsts rst_n 1k
 XLOG vdl 0 clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 rngq logic_drive
 XDUT vdd 0 iref vcm rngq clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 iout duidac_core
 
-* KLU: the default solver spent most of a fast_hot run factoring the matrix.
-* chgtol 1e-13 C (the default is 1e-14): the floor of the time-step control's charge tolerance, which set
-* steps of about 10 ps on the femtofarad nodes of the latches and buffers at every clock edge. At 1e-13 a
-* run takes a third less CPU and reads every code within 0.001 LSB of the default (tt, slow_cold, ss at
-* 1.08 V and 85 C, ff at 1.08 V and -20 C); at 1e-12 one step of 1 ns across a falling clock edge at
-* slow_cold flipped a master latch that its input held (doc/failures.md, 26).
-.option method=gear klu chgtol=1e-13
+* KLU: the default solver spent most of a fast_hot run factoring the matrix. The time-step tolerances stay
+* at ngspice's values: looser ones stop these runs at clock edges (doc/failures.md, 25 and 26).
+.option method=gear klu

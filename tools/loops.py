@@ -23,6 +23,12 @@ above three times the first crossing (gmax3_...), the worst margin (pm_LOOP_COND
 loop (pm_LOOP_min_deg) and of all (pm_min_deg), each after a line naming where it lies ("worst of ...",
 no figure). Exits 1 with no figure on stdout (reasons on stderr) when any
 file is missing, unreadable, does not cover the sweep, or has no valid crossing.
+
+The operating points are checked first, from the bench's ngspice output DIR/run.log: a run whose log shows
+ngspice's fallback to a transient operating point fails, and so does one where a condition's printed
+operating point (op_dump_err_COND_mv, op_iout_COND_ua) is missing or out of its working state: the dump
+node within DUMP_MAX_MV of vcm, the output at code 255 within FS_TOLERANCE of the range's nominal full
+scale and at code 0 below ZERO_MAX_LSB of an LSB.
 """
 
 import math
@@ -41,6 +47,13 @@ EXPECTED = tuple(f"{loop}_{cond}.dat" for loop in LOOPS for cond in CONDS)
 F_START_HZ = 10.0  # the deck's sweep: .ac dec 40 10 10g
 F_STOP_HZ = 10.0e9
 F_EDGE_TOL = 1e-3  # relative
+
+RUN_LOG = "run.log"
+DUMP_MAX_MV = 10.0
+FS_NOMINAL_UA = {"hi": 255 * 0.0625, "lo": 255 * 0.015625}
+FS_TOLERANCE = 0.10
+ZERO_MAX_LSB = 0.1
+FALLBACK = "transient op"
 
 # Nominal decoupling of the voltage-injected nodes (dac_bias): cap_cmim 73 x 73 um on r, 115 x 115 um on vdrvh.
 NODE_CAP_F = {"bias": 8.0e-12, "buf": 19.8e-12}
@@ -75,6 +88,40 @@ def measure_loop(path, loop):
         res["c_in_f"] = c_in
         res["injerr_pct"] = 100.0 * c_in / NODE_CAP_F[loop]
     return res
+
+
+def check_operating_points(folder):
+    """Errors [str] of the run's operating points, read from its ngspice log."""
+    path = os.path.join(folder, RUN_LOG)
+    try:
+        with open(path, errors="replace") as stream:
+            lines = stream.read().splitlines()
+    except OSError as exc:
+        return [f"{path}: {exc.strerror}"]
+    errors = [f"{path}: ngspice fell back to a transient operating point: {line.strip()!r}"
+              for line in lines if FALLBACK in line.lower()]
+    values = {}
+    for line in lines:
+        name, sep, value = line.partition(" = ")
+        if sep and name.startswith("op_"):
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                errors.append(f"{path}: garbled operating point line {line!r}")
+    for cond in CONDS:
+        code, rng = cond.split("_")[0][1:], cond.split("_")[1]
+        dump, iout = values.get(f"op_dump_err_{cond}_mv"), values.get(f"op_iout_{cond}_ua")
+        if dump is None or iout is None or not (math.isfinite(dump) and math.isfinite(iout)):
+            errors.append(f"{path}: no operating point for {cond}")
+            continue
+        if abs(dump) > DUMP_MAX_MV:
+            errors.append(f"{path}: {cond}: dump {dump:.3f} mV from vcm, more than {DUMP_MAX_MV:.0f} mV")
+        nominal = FS_NOMINAL_UA[rng]
+        if code == "255" and abs(iout - nominal) > FS_TOLERANCE * nominal:
+            errors.append(f"{path}: {cond}: full scale {iout:.4f} uA, more than {FS_TOLERANCE:.0%} from {nominal:.4f} uA")
+        if code == "0" and abs(iout) > ZERO_MAX_LSB * nominal / 255:
+            errors.append(f"{path}: {cond}: code 0 sinks {iout * 1e3:.4f} nA, more than {ZERO_MAX_LSB} LSB")
+    return errors
 
 
 def collect(folder):
@@ -122,11 +169,13 @@ def main(argv):
     if len(argv) != 1:
         print("usage: loops.py DIR", file=sys.stderr)
         return 2
-    results, errors = collect(argv[0])
+    errors = check_operating_points(argv[0])
+    results, loop_errors = collect(argv[0])
+    errors += loop_errors
     if errors:
         for e in errors:
             print(f"loops: error: {e}", file=sys.stderr)
-        print(f"loops: {len(errors)} of {len(EXPECTED)} loop files failed: no pm_min_deg", file=sys.stderr)
+        print(f"loops: {len(errors)} errors in the operating points and {len(EXPECTED)} loop files: no pm_min_deg", file=sys.stderr)
         return 1
     print(format_figures(results))
     return 0

@@ -3,7 +3,7 @@
 
 Inputs: the code sequence (benches/cosim/startup.hex: one entry a rising clock edge after reset, three hex
 digits, bit 8 = rng, bits 7:0 = code) and the bench's wrdata file (wr_singlescale, wr_vecnames: a header,
-then time, supply source voltage, v(clk), output current, v(dump), v(vcm), one line a time point).
+then time, supply source voltage, v(clk), output current, v(dump), v(vcm), v(rst_n), one line a time point).
 
 Cases: the supply ramps up and down once a case. A ramp's end is extrapolated from its 10 % and 90 %
 crossings (exact for a linear ramp), and so is the start of the ramp down; a case's window runs from the end
@@ -20,6 +20,11 @@ leaves the bands). A case that is not inside both bands for the last TAIL_S of i
 and the tool fails. i_reset is the largest |output| from the end of the ramp to the case's first falling
 clock edge (reset, then code 0 before the first code: F10).
 
+Reset during operation: rst_n falling (mid-swing) while the supply is above 90 % of its top ends the case
+that it falls in, SAMPLE_BEFORE_S before it. From that edge, reset_to_zero is the time after which the output
+stays within 0.5 LSB of the code-0 case's final current up to the next ramp down or the run's end; it must
+stay there for the last RESET_TAIL_S of that window. The bench must hold at least one such reset.
+
 Any missing or garbled input, a run without a supply ramp, a case with no clock edge, not in the high range,
 without a code-0 and a code-255 case, or with code 255 not above code 0 (a swapped sign) exits non-zero with
 no figure.
@@ -33,6 +38,7 @@ SAMPLE_BEFORE_S = 20e-9
 BAND_LSB = 0.5
 DUMP_BAND_V = 10e-3
 TAIL_S = 10e-6
+RESET_TAIL_S = 5e-6
 
 
 def crossings(times, values, level):
@@ -78,13 +84,30 @@ def ready_time(times, values, start, end, final, band):
     return t0 + (t1 - t0) * (e0 - band) / (e0 - e1) - start
 
 
-def analyse(entries, times, supply, clock, current, dump, vcm):
-    """(lsb, [case dicts]) with code, clock start, final current, ready time and reset current per case."""
+def resets(times, supply, reset):
+    """Falling rst_n edges while the supply is up (above 90 % of its top)."""
+    top = max(supply)
+    if max(reset) - min(reset) < 0.1:
+        raise ValueError("rst_n does not swing")
+    _, falls = crossings(times, reset, (max(reset) + min(reset)) / 2)
+    return [t for t in falls if value_at(times, supply, t) > 0.9 * top]
+
+
+def analyse(entries, times, supply, clock, current, dump, vcm, reset):
+    """(lsb, [case dicts], [reset dicts]): per case its code, clock start, final current, ready time and
+    reset current; per reset during operation its time to code 0."""
     rising, falling = edges(times, clock)
     offset = [d - v for d, v in zip(dump, vcm)]
+    asserted = resets(times, supply, reset)
+    if not asserted:
+        raise ValueError("no reset during operation (rst_n falling with the supply up)")
+    windows = []
     cases = []
     for number, (start, down) in enumerate(ramps(times, supply), 1):
-        end = (down if down is not None else times[-1]) - SAMPLE_BEFORE_S
+        stop = down if down is not None else times[-1]
+        windows.append((start, stop))
+        stop = min([stop] + [t for t in asserted if start < t < stop])
+        end = stop - SAMPLE_BEFORE_S
         if end <= start + TAIL_S:
             raise ValueError(f"case {number}: window of {(end - start) * 1e6:.3g} us is too short")
         falls = [t for t in falling if start < t < end]
@@ -114,7 +137,19 @@ def analyse(entries, times, supply, clock, current, dump, vcm):
             raise ValueError(f"case {case['number']} (code {case['code']}) did not settle inside its window: "
                              f"output ready after {t_out * 1e6:.2f} us, dump after {t_dump * 1e6:.2f} us, "
                              f"window {(end - start) * 1e6:.2f} us")
-    return lsb, cases
+    zero = max(finals[0])
+    zeros = []
+    for number, edge in enumerate(asserted, 1):
+        stop = [b for a, b in windows if a < edge < b]
+        if not stop:
+            raise ValueError(f"reset {number} at {edge * 1e6:.3f} us lies in no powered window")
+        end = stop[0] - SAMPLE_BEFORE_S
+        after = ready_time(times, current, edge, end, zero, BAND_LSB * lsb)
+        if after > end - edge - RESET_TAIL_S:
+            raise ValueError(f"reset {number} at {edge * 1e6:.3f} us: the output did not stay within "
+                             f"{BAND_LSB} LSB of code 0 for its last {RESET_TAIL_S * 1e6:.0f} us")
+        zeros.append(dict(number=number, edge=edge, after=after))
+    return lsb, cases, zeros
 
 
 def main(argv):
@@ -122,7 +157,7 @@ def main(argv):
         print("usage: startup.py CODES.hex WAVE.dat", file=sys.stderr)
         return 2
     try:
-        lsb, cases = analyse(read_codes(argv[0]), *read_wave(argv[1], columns=6))
+        lsb, cases, zeros = analyse(read_codes(argv[0]), *read_wave(argv[1], columns=7))
     except ValueError as error:
         print(f"startup: error: {error}", file=sys.stderr)
         return 1
@@ -135,6 +170,7 @@ def main(argv):
         print(f"case{n}_i_final_ua = {c['final'] * 1e6:.5f}")
     print(f"i_reset_max_na = {max(c['reset'] for c in cases) * 1e9:.4f}")
     print(f"dump_offset_final_mv = {max(abs(c['dump_final']) for c in cases) * 1e3:.4f}")
+    print(f"reset_to_zero_us = {max(z['after'] for z in zeros) * 1e6:.4f}")
     print(f"lsb_na = {lsb * 1e9:.5f}")
     return 0
 

@@ -59,8 +59,26 @@ def voltage_vectors(freq, t, c_in):
     return v_fwd + 1.0, v_fwd, s * c_in * v_fwd
 
 
+def write_log(folder, change=None, extra=""):
+    """Write a run.log of sane operating points; change(name, value) may alter one."""
+    lines = ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]
+    for cond in loops.CONDS:
+        code, rng = cond.split("_")[0][1:], cond.split("_")[1]
+        full = {"hi": 15.9375, "lo": 3.984375}[rng] * 0.998
+        values = {f"op_dump_err_{cond}_mv": -0.19, f"op_r_{cond}_v": 0.744,
+                  f"op_iout_{cond}_ua": full if code == "255" else 1.47e-05}
+        for name, value in values.items():
+            if change:
+                value = change(name, value)
+            if value is not None:
+                lines.append(f"{name} = {value}")
+    with open(os.path.join(folder, "run.log"), "w", encoding="ascii") as fh:
+        fh.write("\n".join(lines) + "\n" + extra)
+
+
 def write_set(folder, t_of, c_in=40e-15):
-    """Write every expected file; t_of(loop, cond) gives the loop gain of that file."""
+    """Write every expected file and a sane run.log; t_of(loop, cond) gives the loop gain of that file."""
+    write_log(folder)
     for loop in loops.LOOPS:
         for cond in loops.CONDS:
             t = t_of(loop, cond)
@@ -225,6 +243,38 @@ class BadInput(Base):
         write_rows(os.path.join(self.dir, "reg_c0_hi_v065.dat"), FREQ[keep], v)
         r = self.assert_fails()
         self.assertIn("sweep", r.stderr)
+
+    def test_fallback_to_transient_op_fails(self):
+        write_log(self.dir, extra="Note: Transient op started\nNote: Transient op finished successfully\n")
+        r = self.assert_fails()
+        self.assertIn("transient operating point", r.stderr)
+
+    def test_dump_off_vcm_fails_in_either_sign(self):
+        for bad in (10.5, -10.5):
+            write_log(self.dir, lambda n, v: bad if n == "op_dump_err_c255_lo_v090_mv" else v)
+            r = self.assert_fails()
+            self.assertIn("c255_lo_v090: dump", r.stderr)
+        write_log(self.dir, lambda n, v: 9.5 if n == "op_dump_err_c255_lo_v090_mv" else v)
+        self.assertEqual(self.run_cli().returncode, 0)
+
+    def test_full_scale_off_nominal_fails(self):
+        # the low range's full scale in the high range's condition, and a doubled one
+        for bad in (3.98, 31.9):
+            write_log(self.dir, lambda n, v: bad if n == "op_iout_c255_hi_v065_ua" else v)
+            r = self.assert_fails()
+            self.assertIn("c255_hi_v065: full scale", r.stderr)
+        write_log(self.dir, lambda n, v: -v if n == "op_iout_c255_lo_v065_ua" else v)
+        self.assert_fails()
+
+    def test_code_zero_sinking_fails(self):
+        write_log(self.dir, lambda n, v: 0.01 if n == "op_iout_c0_lo_v090_ua" else v)
+        self.assertIn("c0_lo_v090: code 0", self.assert_fails().stderr)
+
+    def test_missing_operating_point_or_log_fails(self):
+        write_log(self.dir, lambda n, v: None if n == "op_iout_c0_hi_v065_ua" else v)
+        self.assertIn("no operating point for c0_hi_v065", self.assert_fails().stderr)
+        os.remove(os.path.join(self.dir, "run.log"))
+        self.assert_fails()
 
     def test_two_vectors_instead_of_three_fails(self):
         v_ret, v_fwd, _i = voltage_vectors(FREQ, two_pole(P2_GOOD), 40e-15)

@@ -159,24 +159,29 @@ Each entry: what failed, its cause, its fix. Figures come from hand runs of sing
     Fix: the top, settle and startup benches run with ngspice's own trtol for XSPICE circuits. To shorten
     CI's wall time, the top bench runs as two transients side by side (benches/halves.sh: the high-range
     half and the low-range half, each from reset), and so does the supply bench (18 codes a half).
-26. **A looser charge tolerance (chgtol) flips a latch at slow_cold, or stops the run.** With the default
+26. **A looser charge tolerance (chgtol) stops the clocked benches at clock edges too.** With the default
     chgtol (1e-14 C) the time-step control holds steps near 10 ps on the latches' femtofarad nodes at every
-    clock edge; about 20 ms of model evaluation a Newton iteration make that the top bench's cost. Runs of a short
-    top deck (reset, code 0x1FF held to 80 us, then six codes at 1 MHz), one ngspice thread each, with
-    nothing else running (/usr/bin/time, CPU seconds):
+    clock edge, and about 20 ms of model evaluation a Newton iteration make that the top bench's cost.
+    Runs of a short top deck (reset, code 0x1FF held to 80 us, then six codes at 1 MHz), one ngspice
+    thread each, nothing else running (/usr/bin/time, CPU seconds):
     - tt: default 250 s (3,109 time points); chgtol 1e-13 168 s; 1e-12 113 s; 1e-11 76 s; xtrtol=2 220 s;
       abstol 1e-11 240 s. Every code within 0.0005 LSB of the default's at the end of its period.
-    - slow_cold: default 239 s; 1e-13 162 s, codes within 0.0001 LSB; 3e-13 156 s, the same; 2e-13 stopped
-      at 2.33 us with "timestep too small ... trouble with node vdd" (a rerun of the same deck to 2.33 us
-      with every node saved ran through); 1e-12 136 s, and wrong: the output stayed at 0 for code 255. At the
-      falling edge at 2.5 us one step of 1 ns took the clock from 0.53 V to 0.28 V and the whole clock chain
-      with it, and the solver landed the master latch in its other stable state (m1 from 1.08 V to 0.04 V
-      with d held at 1.08 V). The circuit holds m1 through its feedback gate, so this is the time step.
-    - ss at 1.08 V and 85 C (res and cap wcs), ff at 1.08 V and -20 C (bcs), fast_hot: 1e-13 and 1e-12
-      (fast_hot) read every code within 0.015 LSB of its ideal value (no run with the default was made
-      at these three).
-    Fix: the clocked benches (top, supply, settle, startup) run with chgtol 1e-13, a factor of ten below the
-    value that flipped the latch; the linearity bench, which has no latch, with 1e-12 (its DNL and INL read
-    the same to 0.000001 LSB at tt, at 45 % less CPU). In the top bench a flipped latch reads as a wrong
-    code in fn_err_lsb; the supply bench does not check its codes' output currents. The stop at 2e-13 is the kind of stop that design
-    review item R4 is about.
+    - slow_cold: default 239 s; 1e-13 162 s, codes within 0.0001 LSB; 3e-13 156 s, the same; 2e-13
+      stopped at 2.33 us with "timestep too small ... trouble with node vdd"; 1e-12 ran but was wrong:
+      at the falling edge at 2.5 us one step of 1 ns took the clock from 0.53 V to 0.28 V and the whole
+      clock chain with it, and the solver landed the master latch in its other stable state (m1 from
+      1.08 V to 0.04 V with d held at 1.08 V), so code 255 read 0.
+    - ss at 1.08 V and 85 C, ff at 1.08 V and -20 C: 1e-13 ran through.
+    The CI run of 69146dd, with chgtol 1e-13 in the top, supply, settle and startup benches, took 23
+    minutes but failed: the top bench's low half at tt (209.5 us) and fast_hot (203.5 us), its high half
+    at slow_cold (95.5 us) and the settle bench at slow_cold (83.0 us) stopped with "timestep too small",
+    each 1 to 7 ns after a clock edge, most with "cause unrecorded" and singular-matrix warnings on a
+    latch's slave node. Hand runs of that settle case (chgtol 1e-13, each a change on its own): with
+    hysteresis on the logic's input bridges it stopped at the same time, so the bridges are not the cause;
+    with rshunt 1e12, the default sparse solver, pivrel 1e-2 or trapezoidal integration it stopped at
+    another edge; with gmin 1e-10 it ran, but the short deck at chgtol 2e-13 with gmin 1e-10 stopped at
+    2.5 us. chgtol 5e-14 ran through that settle case.
+    Cause: not found. Every looser step control tried (xtrtol, chgtol) leads to a stop at some clock edge
+    at some corner, so the clocked benches keep ngspice's tolerances. The linearity bench, which has no
+    latch and no clock, keeps chgtol 1e-12: its DNL and INL read the same to 0.000001 LSB at tt at 45 %
+    less CPU, and all 33 of its runs in that CI run gave figures. This stop is design review item R4.
