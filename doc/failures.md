@@ -180,7 +180,8 @@ Each entry: what failed, its cause, its fix. Figures come from hand runs of sing
     hysteresis on the logic's input bridges it stopped at the same time, so the bridges are not the cause;
     with rshunt 1e12, the default sparse solver, pivrel 1e-2 or trapezoidal integration it stopped at
     another edge; with gmin 1e-10 it ran, but the short deck at chgtol 2e-13 with gmin 1e-10 stopped at
-    2.5 us. chgtol 5e-14 ran through that settle case.
+    2.5 us; with 100 pF from the bench's supply node to ground the short deck ran through but the settle case
+    stopped at another edge (89.5 us). chgtol 5e-14 ran through that settle case.
     Cause: not found. Every looser step control tried (xtrtol, chgtol) leads to a stop at some clock edge
     at some corner, so the clocked benches keep ngspice's tolerances. The linearity bench, which has no
     latch and no clock, keeps chgtol 1e-12: its DNL and INL read the same to 0.000001 LSB at tt at 45 %
