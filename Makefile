@@ -5,6 +5,7 @@
 #   make test    the measurement code's tests alone
 #   make cosim   the logic's co-simulation builds (build/cosim/*.vvp)
 #   make supply-full   the supply bench over all 256 codes at typical (about 73 CPU-minutes; outside CI)
+#   make crossings     the block benches at the six corner crossings (outside CI), into doc/crossings.md
 #
 # signoff is the project's sign-off command (installed on the machine); only its verdict SIGNOFF PASS is signed off.
 
@@ -15,7 +16,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all sim check test signoff supply-full clean
+.PHONY: all sim check test signoff supply-full crossings clean
 all: cosim
 
 sim: cosim
@@ -41,6 +42,17 @@ check: cosim
 
 supply-full: cosim
 	$(SIGNOFF) sim signoff/duidac.toml supply_full --corner tt --samples 0
+
+# The block benches once at each corner crossing (crossings/duidac.toml, outside CI), four runs at a time;
+# the table goes into doc/crossings.md.
+CROSS_BENCHES := compliance linearity loop settle startup
+CROSS_CORNERS := ss_hv_cold ff_lv_hot ff_lv_cold ss_lv_hot ss_lv_cold_bcs ff_hv_hot_wcs
+crossings: cosim
+	@mkdir -p build/crossings
+	@for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do echo "$$b $$c"; done; done | \
+	xargs -P 4 -L 1 sh -c 'echo "crossings: $$0 at $$1"; $(SIGNOFF) sim crossings/duidac.toml $$0 --corner $$1 --samples 0 \
+	  --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1 || echo "crossings: $$0 at $$1 failed"'
+	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.md
 
 clean:
 	rm -rf build

@@ -4,7 +4,8 @@
 Each log (build/crossings/BENCH-CORNER.log) is the output of one `signoff sim crossings/duidac.toml BENCH
 --corner CORNER`: a line "BENCH CORNER: name=value, ..." with the bench's figures, then one line a row,
 "row NAME, VERDICT: VALUE UNIT (...) at CORNER", kept as "NAME VERDICT (VALUE)". A log without the figures line
-is a run that gave no figure, and is listed as such with its last line.
+is a run that gave no figure, and is listed as such with its last line. Figures that the summary line
+leaves out are read from the run's own logs (build/crossings/BENCH-CORNER/spec/BENCH/CORNER/).
 
 Usage:  python3 tools/crossings_table.py LOG_DIR [DOC]
 Prints the tables; with DOC, they replace the text between <!-- crossings: begin --> and
@@ -14,6 +15,8 @@ Prints the tables; with DOC, they replace the text between <!-- crossings: begin
 import re
 import sys
 from pathlib import Path
+
+from sample_stats import figures as logged_figures
 
 FIGURES = {
     "compliance": ["dfs_low_lsb", "dfs_high_lsb", "fs_ratio", "x_margin_cas_mv", "x_margin_sw_mv", "dump_err_mv"],
@@ -38,6 +41,10 @@ def read_log(path, bench, corner):
         match = re.match(r"row (\w+), ([^:]*):\s*(\S+)", line)
         if match:
             rows.append(f"{match.group(1)} {match.group(2)} ({match.group(3)})")
+    # the summary line lists the first figures only: the run's own logs hold them all
+    if figures:
+        for name, value in logged_figures(Path(path).with_suffix("") / "spec" / bench / corner).items():
+            figures.setdefault(name, f"{value:.5g}")
     last = next((line for line in reversed(lines) if line.strip()), "(empty log)")
     return figures, rows, last
 

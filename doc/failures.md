@@ -186,3 +186,16 @@ Each entry: what failed, its cause, its fix. Figures come from hand runs of sing
     at some corner, so the clocked benches keep ngspice's tolerances. The linearity bench, which has no
     latch and no clock, keeps chgtol 1e-12: its DNL and INL read the same to 0.000001 LSB at tt at 45 %
     less CPU, and all 33 of its runs in that CI run gave figures. This stop is design review item R4.
+
+## Corner crossings
+
+27. **The loop bench's operating point fell back to a transient one at two crossings.** In the crossings run
+    of 8a44f33 (`make crossings`), ss at 1.32 V and -20 C read 50.8 uA out at code 255 in the low range,
+    vcm 0.65 V, after dynamic gmin, true gmin and source stepping failed; ff at 1.08 V and -20 C fell back
+    too. tools/loops.py refused both runs (its check of the log and of each operating point's state).
+    Cause: Newton from ngspice's junction start does not reach that bias point of the replica loop. Fix:
+    a .nodeset of the replica's top node r (0.72 V), its gate vgr and the gate line vbn (0.3 V), between
+    the two ranges' values. With it the failing condition converged through dynamic gmin stepping to
+    3.997 uA out (hand run of that condition), and the whole loop bench at ss, 1.32 V, -20 C read
+    pm_min_deg 68.49 with every operating point inside its checks (hand run, with the bias then in the
+    work tree, which differs from 8a44f33's in its replica feed and Cr).
