@@ -199,3 +199,30 @@ Each entry: what failed, its cause, its fix. Figures come from hand runs of sing
     3.997 uA out (hand run of that condition), and the whole loop bench at ss, 1.32 V, -20 C read
     pm_min_deg 68.49 with every operating point inside its checks (hand run, with the bias then in the
     work tree, which differs from 8a44f33's in its replica feed and Cr).
+
+## Bias and drawn array, not yet on main (branch wip-bias-array)
+
+The bias repair for supply rejection and the range ratio, and the drawn array, are kept on branch
+wip-bias-array until they pass a whole sign-off run. Failures met there (hand runs, schematic unless named):
+
+28. **The psrr deck ran the high range twice.** `foreach rg high low` with `if $rg = low` compares vectors,
+    not strings. Fix: a numeric loop variable.
+29. **Replica feed units drawn as 4u/10u devices read the full scale 5 % low** (59.3 against 62.6 nA): the
+    width effect against the diode's 2u devices. Fix: stacks of the diode's own 2u/10u device side by side.
+30. **Feed units switched off at their gates leaked about 0.2 nA into r at fast_hot**, -0.3 % on the range
+    ratio; an NMOS steering switch (0.5u/2u, off at Vgs = 0) leaked 4 nA (ratio 3.924). Fix: every unit
+    stays on and is steered at its drain, the unused ones to vss through a PMOS switch whose gate sits
+    0.6 V above its source when off.
+31. **Replica units as stacks of 8 devices moved the ratio** by -0.26 % (tt) and -0.44 % (fast_hot) before
+    mismatch: such a stack does not act as the array's 4-device stack at Vds 0.17 V. Reverted.
+32. **With Cr to vss the loop bench's operating point at slow_cold fell back** to a transient one for code
+    255, low range, vcm 0.9 V (r 0.717 V, 0.015 uA out); tools/loops.py refused the run. Open.
+33. **The array bench's operating points** (the drawn array alone): one operating point a state needed gmin
+    stepping every time (7 s at tt, about 50 s at fast_hot) and one at slow_cold failed, caught by the
+    cell-sum check; one DC sweep a range failed at its first point at every corner and fell back to a
+    transient operating point, which the check refused. A transient over the states at reltol 1e-6 ran
+    13 CPU-minutes without finishing a range; KLU made the operating points slower (4 min against 26 s).
+    Open: the dnl_array row has no figure yet. DRC, LVS (1,081 devices) and extraction pass, and LVS
+    catches the planted layout fault.
+34. **The drawn array reads its full scale low against the bench's replica:** 5 % at tt and 19 % at
+    slow_cold in the low range. Cause not found yet.
