@@ -125,14 +125,34 @@ of that commit; hand runs are `signoff sim` runs of one bench.
      - A DC point that ngspice reaches only through its transient fallback is taken as a figure: the
        compliance bench at ss, 1.32 V, -20 C, low range, read 66.5 uA out (dfs_low_lsb 3989); nine of the
        30 inl logs showed the fallback, and six or seven samples gave no figure.
-     - The linearity bench is a transient from the circuit's own power-up in each range, each code read
-       at the end of a 10 us hold; tools/linearity.py refuses a run whose dump node is more than 10 mV
-       from vcm at a code or whose full scale is more than 10 % from nominal. ngspice cannot start a DC
-       analysis from a given state (doc/failures.md, 22, three attempts). The compliance bench is still a
-       DC sweep: open.
-     - linearity bench, 30 mismatch samples at slow_cold (rows inl, inl_stretch). CI run of 0eb701e: every sample gives a figure,
-       |INL| 0.103 to 0.263 LSB; no run was refused by the state checks. The compliance
-       crossing ss, 1.32 V, -20 C has not been run again: open.
+     - The linearity and compliance benches are transients from the circuit's own power-up in each range,
+       each point read at the end of a 10 us hold; tools/linearity.py and tools/compliance.py refuse a run
+       whose dump node is more than 10 mV from vcm or whose full scale is more than 10 % from nominal.
+       ngspice cannot start a DC analysis from a given state (doc/failures.md, 22). The loop bench keeps
+       its operating points (AC needs them), with a starting guess for the replica loop (.nodeset), and
+       tools/loops.py refuses a run whose log shows the fallback or whose operating points leave those
+       bounds (doc/failures.md, 27).
+     - linearity bench, 30 mismatch samples at slow_cold (rows inl, inl_stretch): every sample gives a
+       figure (CI run named in the README). Crossings run of 8a44f33 (doc/crossings.md): compliance at ss,
+       1.32 V, -20 C reads dfs_low_lsb 0.018, fs_ratio 3.993; the loop bench's check refused the fallback
+       at ss_hv_cold and ff_lv_cold; with the starting guess ss_hv_cold reads pm_min_deg 68.49 (hand run).
+       ff_lv_cold not run again: open.
+   * - R2
+     - serious
+     - Asserting rst_n with the supply up and code 255 latched stopped ngspice with "timestep too small".
+     - Not found again with ngspice's own time-step tolerances (doc/failures.md, 18 and 25). The startup
+       bench adds the case: rst_n low for 2 us at 420 us while code 255 runs in the high range;
+       tools/startup.py prints reset_to_zero_us (output within 0.5 LSB of code 0) and ends the last case's
+       window at the reset.
+     - startup bench: reset_to_zero_us 0.0367 us at tt (hand run); 0.036 to 0.041 us at the six crossings
+       (crossings run of 8a44f33); the three sign-off corners in the CI run named in the README.
+   * - R3
+     - serious
+     - The range ratio under mismatch: sigma 0.49 % at tt, three of ten fast_hot samples below 3.96.
+     - On branch wip-bias-array, not yet signed off: replica feed units of nine times the area, steered at
+       their drains; make ratio-mismatch runs the compliance bench over 30 samples (doc/mismatch.md there).
+     - Hand runs on that branch: fs_ratio 3.974 to 4.016, sigma 0.246 % (tt); 3.971 to 4.003, sigma 0.213 %
+       (fast_hot), none outside 1 %; full-scale sigma 3.50 % (tt). Not in CI yet: open.
    * - R4
      - serious
      - "timestep too small" at a code edge: the settle bench at ss, 1.08 V, 85 C stopped at 83.5 us, the
@@ -143,23 +163,39 @@ of that commit; hand runs are `signoff sim` runs of one bench.
        (doc/failures.md, 25). Every clocked bench now keeps that trtol; the top bench runs as two halves
        side by side to shorten CI's wall time. The linearity bench keeps 20 ns code edges, since 2 us
        ramps stopped it the same way (doc/failures.md, 24); the static-code deck of the review was not
-       run again.
+       run again. A looser charge tolerance (chgtol) stops them at clock edges too, and neither rshunt, gmin,
+       another solver, trapezoidal integration nor hysteresis on the logic's bridges removed the stop
+       (doc/failures.md, 26): its cause is not found.
      - settle and top benches at ss, 1.08 V, 85 C, hand runs (signoff sim --corner slow_cold --at
        temp=85): the top bench runs through, fn_err_lsb 0.095 LSB; the settle bench
-       runs, t_settle_us 0.0237. The reset case: output within 0.5 LSB of code 0 38 ns after rst_n falls (tt,
-       hand run, doc/failures.md, 18); its place in the startup bench is open.
+       runs, t_settle_us 0.0237; in the crossings run of 8a44f33 the settle bench runs at all six
+       crossings (0.0085 to 0.0237 us). The reset case is now in the startup bench (R2).
    * - R7
      - minor
      - A CI run took about 41 minutes on 8 cores: the top bench 21 to 31 CPU-minutes a corner, and
        linearity mismatch samples of 1 to 5 minutes, one reaching the 30-minute limit.
-     - The top bench is two transients run side by side (benches/halves.sh), each from reset: the high-range
-       half and the low-range half, with KLU; the supply bench likewise, 18 codes a half. The linearity
-       bench is a transient at reltol 1e-5 and ngspice's default vntol (doc/failures.md, 23), 1.8 to 2.4
-       minutes a run in CI. make check runs the measurement tests beside the sign-off run.
-     - CI run of 0eb701e: 35.5 minutes (45.2 for the commit before the supply bench was split), on a
-       machine that runs the earlier linearity bench in 64 s where 35 s had been recorded. The top bench's
-       halves take 29 to 30 minutes in it; the run ends with the last start-up run and the planted
-       fault. Over the 30-minute target: open.
+     - The top and supply benches run as two halves side by side (benches/halves.sh); the linearity bench
+       runs at reltol 1e-5 and chgtol 1e-12 (45 % less CPU, same figures); every deck prints its CPU time
+       (tools/bench_times.py writes the README's table). Looser time steps in the clocked benches (xtrtol,
+       chgtol) stop them at clock edges (doc/failures.md, 25 and 26), so they keep ngspice's tolerances.
+     - CI run named in the README: its wall time and the CPU time of each bench are given there. Over the
+       30-minute target on this machine: open.
+   * - R5
+     - serious
+     - Supply rejection: Cr from vdd to r lets r follow the supply above the replica loop's crossover;
+       1.24 LSB per mV (high range) and 3.58 (low) at tt, a 10 mV dip moved the output by 7.7 LSB.
+     - On branch wip-bias-array, not yet signed off: Cr from r to vss with a start-up pull-up of r that
+       turns off once the replica conducts; a psrr bench (ripple 100 Hz to 10 MHz, a 10 mV 30 us dip).
+     - Hand runs on that branch (psrr bench, schematic): 0.026 / 0.053 LSB per mV (high / low, tt), 0.031 /
+       0.067 (slow_cold), 0.025 / 0.043 (fast_hot); dip 0.17 / 0.34 LSB (tt). Its loop bench at slow_cold
+       still falls back at one operating point (doc/failures.md, 32), and its top bench was not run: open.
+   * - R6
+     - minor
+     - rngq drives the bias directly, so the range changes at the rising edge, half a period before the
+       code registered with it, and the logic's header said otherwise.
+     - The header of rtl/duidac_logic.sv says what the circuit does; the bias takes 67 to 81 us to settle
+       after a range change (range_settle_us), against which the half period does not count.
+     - top bench, range_settle_us; the README gives the reset-recovery time.
    * - R8
      - minor
      - Rows F10 and F11 quoted F1's result; doc/failures.md numbered 15 and 16 twice.
