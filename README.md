@@ -27,7 +27,7 @@ a dump node that a regulator holds at the TIA's common-mode voltage.
 
 <!-- results: begin -->
 
-From `signoff run signoff/duidac.toml` (verdict: OPEN), schematics with estimated
+From `signoff run signoff/duidac.toml` (verdict: FAIL), schematics with estimated
 wire loads; 'Where' names the corner (and mismatch sample) of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -38,13 +38,13 @@ wire loads; 'Where' names the corner (and mismatch sample) of the worst value.
 | \|DNL\|, high range (16 uA), extracted array | at most 0.5 | 0.011651 | LSB | fast_hot | 0.006188 | 0.011651 | met on the schematic |
 | \|INL\|, low range, every sample of a fixed-seed 30-sample mismatch run, slow corner, 1.08 V, -20 C | at most 1 | 0.26274 | LSB | slow_cold sample 29 | 0.10262 | 0.26274 | met on the schematic |
 | \|INL\| at most 0.5 LSB over the same 30-sample run (stretch) | at most 0.5 | 0.26274 | LSB | slow_cold sample 29 | 0.10262 | 0.26274 | met on the schematic (stretch) |
-| Full-scale change as output and dump node move from 0.65 to 0.9 V, low range | at most 0.5 | 0.027879 | LSB | fast_hot | 0.011971 | 0.027879 | met on the schematic |
-| Full-scale change as output and dump node move from 0.65 to 0.9 V, high range | at most 0.5 | 0.055371 | LSB | fast_hot | 0.012196 | 0.055371 | met on the schematic |
-| Full-scale ratio of the high range to the low range, output at 0.75 V | at least 3.96, at most 4.04 | 3.9794 |  | fast_hot | 3.9794 | 3.9924 | met on the schematic |
+| Full-scale change as output and dump node move from 0.65 to 0.9 V, low range | at most 0.5 | 0.026498 | LSB | fast_hot | 0.018604 | 0.026498 | met on the schematic |
+| Full-scale change as output and dump node move from 0.65 to 0.9 V, high range | at most 0.5 | 0.058206 | LSB | fast_hot | 0.015093 | 0.058206 | met on the schematic |
+| Full-scale ratio of the high range to the low range, output at 0.75 V | at least 3.96, at most 4.04 | 3.9793 |  | fast_hot | 3.9793 | 3.9924 | met on the schematic |
 | Major-carry step (127 to 128 and back), high range, into 1 kOhm and 5 pF held at 0.75 V: time from the switching clock edge to within 0.5 LSB, extracted array | at most 1 | 0.0212 | us | slow_cold | 0.0098 | 0.0212 | met on the schematic |
 | Supply current less the current steered to the output or the dump node, worst code, high range | at most 40 | 12.49 | uA | tt | 12.49 | 12.49 | met on the schematic |
 | Worst phase margin of every feedback loop of the IP (the dump-node regulator, the bias replica loop and any other), at codes 0 and 255, both ranges, vcm 0.65 and 0.9 V | at least 45 | 61.79 | deg | fast_hot | 61.79 | 68.69 | met on the schematic |
-| From the end of a 10 us supply ramp, with the reference present and the logic in reset, to the output within 0.5 LSB of its final current and the dump node within 10 mV of vcm; worst of codes 0 and 255 and of a clock that starts late | at most 100 | 81.336 | us | fast_hot | 62.455 | 81.336 | met on the schematic |
+| From the end of a 10 us supply ramp, with the reference present and the logic in reset, to the output within 0.5 LSB of its final current and the dump node within 10 mV of vcm; worst of codes 0 and 255 and of a clock that starts late | at most 100 | 81.388 | us | fast_hot | 62.456 | 81.388 | met on the schematic |
 | \|Model full-scale current minus transistors'\|, low range, as a share of the transistors' | at most 1 |  | % |  |  |  | not measured |
 | \|Model full-scale current minus transistors'\|, high range, as a share of the transistors' | at most 1 |  | % |  |  |  | not measured |
 | Failures of the self-checking logic bench and of the reset test that fails on any unknown output | at most 0 |  |  |  |  |  | not measured |
@@ -59,13 +59,14 @@ Every row that has a bench is met at all its corners. Pending are the model, the
 drawn array and its extracted rows, three of the four planted faults, and the datasheet. The 256-code supply
 sweep, kept out of CI for its run time, is recorded in doc/supply_full.md.
 
-Mismatch, from the inl row's 30 fixed-seed samples at slow_cold in the same CI run (schematic): every sample
+Mismatch, from the inl row's 30 fixed-seed samples at slow_cold in the CI run of 0eb701e (schematic): every sample
 gives a figure. The worst |INL| is 0.263 LSB and the worst |DNL| 0.197 LSB in the low range, 0.187 and 0.144 LSB
 in the high range. Over those samples the high range's full scale spreads with a sigma of 3.97 %, and the ratio
 of the two full scales lies between 3.942 and 4.033 (sigma 0.53 %). The range_ratio row is judged at the three
 corners without mismatch.
 
-The figures above are from a CI run (`.ci/run` in a clean clone of commit 0eb701e).
+The figures above are from a CI run (`.ci/run` in a clean clone of commit 9051217), which took 31.0 minutes
+on this machine's 8 cores (232 CPU-minutes), over the 30 the project aims at.
 
 CPU time of each bench's runs in the CI run named above the results table, from the `rusage time` line
 that ends each deck (`python3 tools/bench_times.py build/signoff/duidac/spec README.md` writes it). The
@@ -74,6 +75,18 @@ side by side (benches/halves.sh), and a run's time is the sum of both. The 256-c
 (`make supply-full`, not in CI) took about 73 CPU-minutes (doc/supply_full.md).
 
 <!-- times: begin -->
+
+| bench | runs | CPU minutes a run | CPU minutes in all |
+|---|---|---|---|
+| compliance | 3 | fast_hot 1.3; slow_cold 1.4; tt 1.3 | 4.0 |
+| linearity | 33 | fast_hot 1.0; slow_cold 1.2; tt 1.0; 30 samples 0.9 to 1.3 | 36.3 |
+| loop | 3 | fast_hot 14.7; slow_cold 11.0; tt 8.2 | 33.9 |
+| settle | 3 | fast_hot 5.3; slow_cold 5.1; tt 5.2 | 15.6 |
+| startup | 3 | fast_hot 6.0; slow_cold 8.6; tt 9.5 | 24.0 |
+| supply | 1 | tt 31.2 | 31.2 |
+| top | 3 | fast_hot 57.8; slow_cold 57.1; tt 55.6 | 170.5 |
+| all | 49 | | 315.6 |
+
 <!-- times: end -->
 
 ## Use
@@ -89,6 +102,14 @@ under PDK_ROOT, and `signoff`):
 repository). Its last line is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that
 failed stands on the pending list.
 
+## Reset and range changes
+
+rst_n is asynchronous: every cell goes to the dump side at once, and the output is within 0.5 LSB of code 0
+about 0.04 us after rst_n falls (reset_to_zero_us, startup bench). After release the DAC is at code 0 in the
+low range. A range change, after reset or at any clock edge, moves the bias's gate line: allow the 67 to
+81 us of range_settle_us (top bench) before you rely on codes in the new range. rngq changes the bias at the
+rising clock edge, half a period before the cells take the code registered with it.
+
 ## Files
 
 - `spice/`: one block a file, hand-written SPICE with the reason for each size beside the device: dac_bias,
@@ -102,4 +123,6 @@ failed stands on the pending list.
   with its tests (`make test`).
 - `signoff/`: duidac.toml (kind models), the locked duidac.limits.toml, the locked dac_array.limits.toml (for the
   drawn array's own configuration, which comes with the layout), and pending.
-- `doc/`: design_review.rst (the review's findings and the runs that cover them), failures.md, supply_full.md.
+- `crossings/duidac.toml`: the block benches at the six corner crossings (`make crossings`, outside CI).
+- `doc/`: design_review.rst (the review's findings and the runs that cover them), failures.md, supply_full.md,
+  crossings.md.
