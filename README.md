@@ -66,7 +66,8 @@ of the two full scales lies between 3.942 and 4.033 (sigma 0.53 %). The range_ra
 corners without mismatch.
 
 The figures above are from a CI run (`.ci/run` in a clean clone of commit 9051217), which took 31.0 minutes
-on this machine's 8 cores (232 CPU-minutes), over the 30 the project aims at.
+on this machine's 8 cores (232 CPU-minutes), over the 30 the project aims at. That run ended SIGNOFF FAIL
+on its planted-fault check only (doc/failures.md, 35); every row with a bench was met.
 
 CPU time of each bench's runs in the CI run named above the results table, from the `rusage time` line
 that ends each deck (`python3 tools/bench_times.py build/signoff/duidac/spec README.md` writes it). The

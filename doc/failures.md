@@ -226,3 +226,12 @@ wip-bias-array until they pass a whole sign-off run. Failures met there (hand ru
     catches the planted layout fault.
 34. **The drawn array reads its full scale low against the bench's replica:** 5 % at tt and 19 % at
     slow_cold in the low range. Cause not found yet.
+
+## Planted fault
+
+35. **The planted range fault gave no figure once the compliance bench checked its state.** The CI run of
+    9051217 ended SIGNOFF FAIL on its faults check: with one range unit always on, the low range's full
+    scale read 8.0 uA, the bench refused the run (more than 10 % from nominal), so range_ratio had no value
+    rather than a failing one. Fix: the planted slip is now a replica feed unit drawn 2.4 um wide instead
+    of 2 um; a hand run of the patched compliance bench at tt read fs_ratio 4.173 (row missed) with both
+    full scales inside their checks. Not yet confirmed by a whole CI run.
