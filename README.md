@@ -27,7 +27,7 @@ a dump node that a regulator holds at the TIA's common-mode voltage.
 
 <!-- results: begin -->
 
-From `signoff run signoff/duidac.toml` (verdict: FAIL), schematics with estimated
+From `signoff run signoff/duidac.toml` (verdict: OPEN), schematics with estimated
 wire loads; 'Where' names the corner (and mismatch sample) of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -65,9 +65,9 @@ in the high range. Over those samples the high range's full scale spreads with a
 of the two full scales lies between 3.942 and 4.033 (sigma 0.53 %). The range_ratio row is judged at the three
 corners without mismatch.
 
-The figures above are from a CI run (`.ci/run` in a clean clone of commit 9051217), which took 31.0 minutes
-on this machine's 8 cores (232 CPU-minutes), over the 30 the project aims at. That run ended SIGNOFF FAIL
-on its planted-fault check only (doc/failures.md, 35); every row with a bench was met.
+The figures above are from a CI run (`.ci/run` in a clean clone of commit 900528e), which took 31.2 minutes
+on this machine's 8 cores (230 CPU-minutes), over the 30 the project aims at. It ended SIGNOFF OPEN with
+every row that has a bench met and the planted fault caught.
 
 CPU time of each bench's runs in the CI run named above the results table, from the `rusage time` line
 that ends each deck (`python3 tools/bench_times.py build/signoff/duidac/spec README.md` writes it). The
@@ -79,14 +79,14 @@ side by side (benches/halves.sh), and a run's time is the sum of both. The 256-c
 
 | bench | runs | CPU minutes a run | CPU minutes in all |
 |---|---|---|---|
-| compliance | 3 | fast_hot 1.3; slow_cold 1.4; tt 1.3 | 4.0 |
-| linearity | 33 | fast_hot 1.0; slow_cold 1.2; tt 1.0; 30 samples 0.9 to 1.3 | 36.3 |
-| loop | 3 | fast_hot 14.7; slow_cold 11.0; tt 8.2 | 33.9 |
-| settle | 3 | fast_hot 5.3; slow_cold 5.1; tt 5.2 | 15.6 |
-| startup | 3 | fast_hot 6.0; slow_cold 8.6; tt 9.5 | 24.0 |
-| supply | 1 | tt 31.2 | 31.2 |
-| top | 3 | fast_hot 57.8; slow_cold 57.1; tt 55.6 | 170.5 |
-| all | 49 | | 315.6 |
+| compliance | 3 | fast_hot 1.4; slow_cold 1.4; tt 1.4 | 4.2 |
+| linearity | 33 | fast_hot 0.8; slow_cold 1.2; tt 0.9; 30 samples 0.9 to 1.3 | 36.3 |
+| loop | 3 | fast_hot 14.7; slow_cold 9.2; tt 8.2 | 32.1 |
+| settle | 3 | fast_hot 5.4; slow_cold 5.3; tt 5.2 | 15.9 |
+| startup | 3 | fast_hot 6.5; slow_cold 7.7; tt 8.6 | 22.8 |
+| supply | 1 | tt 29.2 | 29.2 |
+| top | 3 | fast_hot 57.6; slow_cold 56.0; tt 54.7 | 168.2 |
+| all | 49 | | 308.9 |
 
 <!-- times: end -->
 
@@ -106,9 +106,9 @@ failed stands on the pending list.
 ## Reset and range changes
 
 rst_n is asynchronous: every cell goes to the dump side at once, and the output is within 0.5 LSB of code 0
-about 0.04 us after rst_n falls (reset_to_zero_us, startup bench). After release the DAC is at code 0 in the
+0.036 to 0.038 us after rst_n falls (reset_to_zero_us, startup bench, CI run of 900528e, schematic). After release the DAC is at code 0 in the
 low range. A range change, after reset or at any clock edge, moves the bias's gate line: allow the 67 to
-81 us of range_settle_us (top bench) before you rely on codes in the new range. rngq changes the bias at the
+81 us of range_settle_us (top bench, same run) before you rely on codes in the new range. rngq changes the bias at the
 rising clock edge, half a period before the cells take the code registered with it.
 
 ## Files

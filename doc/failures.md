@@ -234,4 +234,4 @@ wip-bias-array until they pass a whole sign-off run. Failures met there (hand ru
     scale read 8.0 uA, the bench refused the run (more than 10 % from nominal), so range_ratio had no value
     rather than a failing one. Fix: the planted slip is now a replica feed unit drawn 2.4 um wide instead
     of 2 um; a hand run of the patched compliance bench at tt read fs_ratio 4.173 (row missed) with both
-    full scales inside their checks. Not yet confirmed by a whole CI run.
+    full scales inside their checks. The CI run of 900528e caught it (faults 1 of 1).
