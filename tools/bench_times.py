@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Bench CPU times of a sign-off run, as a table for the README.
 
-Every bench deck ends with ngspice's `rusage time`, which prints the CPU time of its analyses:
+Every bench deck ends with ngspice's `rusage time`, which prints the time of its analyses (on a loaded
+machine more than their CPU time):
     Total analysis time (seconds) = 30.4095
 The sign-off run keeps each run's ngspice output: run.log for a deck bench, one NAME.log an ngspice run
 for a command bench (command.log and post.log are the scripts' own and are skipped). A run's CPU time is
@@ -69,7 +70,7 @@ def collect(spec):
 
 def table(benches):
     """Markdown table: one row a bench, CPU minutes of each corner's run, mismatch samples as a range."""
-    rows = ["| bench | runs | CPU minutes a run | CPU minutes in all |", "|---|---|---|---|"]
+    rows = ["| bench | runs | minutes a run | minutes in all |", "|---|---|---|---|"]
     total = 0.0
     for bench, runs in benches.items():
         plain = {k: v for k, v in runs.items() if "_sample_" not in k}

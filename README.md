@@ -69,15 +69,17 @@ The figures above are from a CI run (`.ci/run` in a clean clone of commit 900528
 on this machine's 8 cores (230 CPU-minutes), over the 30 the project aims at. It ended SIGNOFF OPEN with
 every row that has a bench met and the planted fault caught.
 
-CPU time of each bench's runs in the CI run named above the results table, from the `rusage time` line
-that ends each deck (`python3 tools/bench_times.py build/signoff/duidac/spec README.md` writes it). The
-runs shared the machine's 8 cores, one ngspice thread each; the top and supply benches run as two halves
-side by side (benches/halves.sh), and a run's time is the sum of both. The 256-code supply sweep
-(`make supply-full`, not in CI) took about 73 CPU-minutes (doc/supply_full.md).
+Time of each bench's runs in the CI run named above the results table, as ngspice's `rusage time` line
+that ends each deck reports it ("Total analysis time"; `python3 tools/bench_times.py build/signoff/duidac/spec
+README.md` writes the table). The runs shared the machine's 8 cores, one ngspice thread each, and these
+times add up to 309 minutes against 230 CPU-minutes that `time` gave for the whole run, so ngspice's figure
+includes time spent waiting for a core: read it as the share of the run, not as pure CPU time. The top and
+supply benches run as two halves side by side (benches/halves.sh), and a run's time is the sum of both. The
+256-code supply sweep (`make supply-full`, not in CI) took about 73 CPU-minutes (doc/supply_full.md).
 
 <!-- times: begin -->
 
-| bench | runs | CPU minutes a run | CPU minutes in all |
+| bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
 | compliance | 3 | fast_hot 1.4; slow_cold 1.4; tt 1.4 | 4.2 |
 | linearity | 33 | fast_hot 0.8; slow_cold 1.2; tt 0.9; 30 samples 0.9 to 1.3 | 36.3 |
