@@ -89,6 +89,9 @@ XDUT vdd 0 iref vcm rng q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q
 * the two ranges' values. Without it the low range at code 255, vcm 0.65 V, ss, 1.32 V, -20 C fell back to a
 * transient operating point with 50.8 uA out (doc/failures.md, 27); tools/loops.py refuses such a run.
 .nodeset v(xdut.xbias.r)=0.72 v(xdut.xbias.vgr)=0.3 v(xdut.vbn)=0.3
+* noopiter: straight to gmin stepping, which every operating point here needed anyway; 40 % fewer Newton
+* iterations an operating point, the same figures (doc/failures.md 36)
+.option noopiter
 
 .control
 foreach code 0 255

@@ -1,7 +1,7 @@
 * settle: major-carry settling of duidac (127 -> 128 and back), high range, whole DAC with its logic
 *
 * duidac_core with its logic in co-simulation, as the top bench (benches/whole_dac.inc). Clock pulses of 500 ns
-* with 5 ns edges through 1 kOhm; rst_n low until 1.5 us. Output into the TIA's 1 kOhm and 5 pF held at
+* with 1 ns edges through 1 kOhm; rst_n low until 1.5 us. Output into the TIA's 1 kOhm and 5 pF held at
 * 0.75 V, vcm = 0.75 V through 1 kOhm. Codes (benches/cosim/settle.hex, one entry a rising edge after reset):
 *   entry 0     high range, code 127: registered at 2 us; the clock then stops until 80 us, so the bias
 *               settles from the reset state (low range) to the high range (F1);
@@ -44,14 +44,15 @@ Vrl tia rl 0  $ load current in the 1 kOhm, positive towards the pin
 Ctia iom 0 5p
 Vtia tia 0 0.75
 
-* clock: one pulse to register the range, then 4 pulses of 500 ns every 3 us from 80 us (5 ns edges),
+* clock: one pulse to register the range, then 4 pulses of 500 ns every 3 us from 80 us (1 ns edges),
 * one one-pulse source each, in series (a single PULSE source with a 3 us period and a count of 4 stopped
 * the run at slow_cold with "timestep too small" at its third pulse, 86 us); through 1 kOhm
-Vck1 ck1 0 PULSE(0 {vdd} 2u 5n 5n 495n 1u 1)
-Vck2 ck2 ck1 PULSE(0 {vdd} 80u 5n 5n 495n 1u 1)
-Vck3 ck3 ck2 PULSE(0 {vdd} 83u 5n 5n 495n 1u 1)
-Vck4 ck4 ck3 PULSE(0 {vdd} 86u 5n 5n 495n 1u 1)
-Vck5 cks ck4 PULSE(0 {vdd} 89u 5n 5n 495n 1u 1)
+* 1 ns edges, as a clock buffer gives them: 5 ns edges cost about 14 % more time points (doc/failures.md, 36)
+Vck1 ck1 0 PULSE(0 {vdd} 2u 1n 1n 499n 1u 1)
+Vck2 ck2 ck1 PULSE(0 {vdd} 80u 1n 1n 499n 1u 1)
+Vck3 ck3 ck2 PULSE(0 {vdd} 83u 1n 1n 499n 1u 1)
+Vck4 ck4 ck3 PULSE(0 {vdd} 86u 1n 1n 499n 1u 1)
+Vck5 cks ck4 PULSE(0 {vdd} 89u 1n 1n 499n 1u 1)
 Rck cks clk 1k
 Vrst rsts 0 PWL(0 0 1.5u 0 1.505u {vdd})
 Rrst rsts rst_n 1k

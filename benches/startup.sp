@@ -33,10 +33,11 @@ Vrl tia rl 0  $ load current in the 1 kOhm, positive towards the pin
 Ctia iom 0 5p
 Vtia tia 0 0.75
 
-* clock: case 1 one pulse, cases 2 and 3 two pulses at 1 MHz (5 ns edges); through 1 kOhm
-Vck1 ck1 0 PULSE(0 {vdd} 13u 5n 5n 495n 1u 1)
-Vck2 ck2 ck1 PULSE(0 {vdd} 163u 5n 5n 495n 1u 2)
-Vck3 cks ck2 PULSE(0 {vdd} 333u 5n 5n 495n 1u 2)
+* clock: case 1 one pulse, cases 2 and 3 two pulses at 1 MHz (1 ns edges); through 1 kOhm
+* 1 ns edges, as a clock buffer gives them: 5 ns edges cost about 14 % more time points (doc/failures.md, 36)
+Vck1 ck1 0 PULSE(0 {vdd} 13u 1n 1n 499n 1u 1)
+Vck2 ck2 ck1 PULSE(0 {vdd} 163u 1n 1n 499n 1u 2)
+Vck3 cks ck2 PULSE(0 {vdd} 333u 1n 1n 499n 1u 2)
 Rck cks clk 1k
 * rst_n: low until 2 us after each ramp, low again while the supply is off
 Vrst rsts 0 PWL(0 0 12u 0 12.005u {vdd} 140u {vdd} 140.005u 0 162u 0 162.005u {vdd} 290u {vdd} 290.005u 0

@@ -4,9 +4,10 @@
 * codes (cosim/supply_a.hex): one held through the range wait, then 18 at 1 MHz
 .model duidac_cosim d_cosim simulation="ivlng" sim_args=["supply_a.vvp"]
 
-* clock: one pulse, then 18 at 1 MHz (5 ns edges)
-Vck1 ck1 0 PULSE(0 {vdd} 2u 5n 5n 495n 1u 1)
-Vck2 cks ck1 PULSE(0 {vdd} 80u 5n 5n 495n 1u 18)
+* clock: one pulse, then 18 at 1 MHz (1 ns edges)
+* 1 ns edges, as a clock buffer gives them: 5 ns edges cost about 14 % more time points (doc/failures.md, 36)
+Vck1 ck1 0 PULSE(0 {vdd} 2u 1n 1n 499n 1u 1)
+Vck2 cks ck1 PULSE(0 {vdd} 80u 1n 1n 499n 1u 18)
 
 * the IP's supply through Vsup, the array's dump current through VDMP in duidac_an (F11); trtol as in
 * top_high.sp

@@ -4,9 +4,10 @@
 * codes (cosim/top_high.hex): the range change from reset, held through the wait (F1), then 35 codes
 .model duidac_cosim d_cosim simulation="ivlng" sim_args=["top_high.vvp"]
 
-* clock: one pulse, then 35 at 1 MHz (5 ns edges)
-Vck1 ck1 0 PULSE(0 {vdd} 2u 5n 5n 495n 1u 1)
-Vck2 cks ck1 PULSE(0 {vdd} 80u 5n 5n 495n 1u 35)
+* clock: one pulse, then 35 at 1 MHz (1 ns edges)
+* 1 ns edges, as a clock buffer gives them: 5 ns edges cost about 14 % more time points (doc/failures.md, 36)
+Vck1 ck1 0 PULSE(0 {vdd} 2u 1n 1n 499n 1u 1)
+Vck2 cks ck1 PULSE(0 {vdd} 80u 1n 1n 499n 1u 35)
 
 * trtol stays at ngspice's value for XSPICE circuits: from xtrtol=3 up this deck stopped at slow_cold
 * with "timestep too small" at a falling clock edge

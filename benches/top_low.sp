@@ -5,10 +5,11 @@
 * low range held through a 101 us wait (F1), then 35 codes
 .model duidac_cosim d_cosim simulation="ivlng" sim_args=["top_low.vvp"]
 
-* clock: one pulse, two at 1 MHz, then 35 at 1 MHz after the range wait (5 ns edges)
-Vck1 ck1 0 PULSE(0 {vdd} 2u 5n 5n 495n 1u 1)
-Vck2 ck2 ck1 PULSE(0 {vdd} 80u 5n 5n 495n 1u 2)
-Vck3 cks ck2 PULSE(0 {vdd} 182u 5n 5n 495n 1u 35)
+* clock: one pulse, two at 1 MHz, then 35 at 1 MHz after the range wait (1 ns edges)
+* 1 ns edges, as a clock buffer gives them: 5 ns edges cost about 14 % more time points (doc/failures.md, 36)
+Vck1 ck1 0 PULSE(0 {vdd} 2u 1n 1n 499n 1u 1)
+Vck2 ck2 ck1 PULSE(0 {vdd} 80u 1n 1n 499n 1u 2)
+Vck3 cks ck2 PULSE(0 {vdd} 182u 1n 1n 499n 1u 35)
 
 * trtol as in top_high.sp
 .control

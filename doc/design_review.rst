@@ -165,7 +165,10 @@ of that commit; hand runs are `signoff sim` runs of one bench.
        ramps stopped it the same way (doc/failures.md, 24); the static-code deck of the review was not
        run again. A looser charge tolerance (chgtol) stops them at clock edges too, and neither rshunt, gmin,
        another solver, trapezoidal integration nor hysteresis on the logic's bridges removed the stop
-       (doc/failures.md, 26): its cause is not found.
+       (doc/failures.md, 26): its cause is not found. A bisection at slow_cold with trtol 7
+       (doc/failures.md, 36): the whole DAC without any XSPICE device stops at a clock edge too, the 19
+       latches alone do not, and the whole DAC with the latches on a supply of their own does not; so
+       the latches' clock edges acting on the bias and the rest of the DAC are part of it. Still open.
      - settle and top benches at ss, 1.08 V, 85 C, hand runs (signoff sim --corner slow_cold --at
        temp=85): the top bench runs through, fn_err_lsb 0.095 LSB; the settle bench
        runs, t_settle_us 0.0237; in the crossings run of 8a44f33 the settle bench runs at all six

@@ -235,3 +235,47 @@ wip-bias-array until they pass a whole sign-off run. Failures met there (hand ru
     rather than a failing one. Fix: the planted slip is now a replica feed unit drawn 2.4 um wide instead
     of 2 um; a hand run of the patched compliance bench at tt read fs_ratio 4.173 (row missed) with both
     full scales inside their checks. The CI run of 900528e caught it (faults 1 of 1).
+
+## CI time
+
+36. **The clocked benches' cost: what shortens it and what does not.** Hand runs, schematic, one ngspice
+    thread each:
+    - Where the time goes (tt, a top deck to 93 us, 5 ns clock edges): about 300 time points a clocked
+      microsecond, 140 of them within 10 ns of a rising clock edge and 130 of a falling one; 189 of the
+      207 s are device evaluation (ngspice's load time), about 10 ms a Newton iteration for 7,426
+      equations, of which the array's 255 four-device unit stacks are half the devices.
+    - Eight such runs side by side each took the CPU time of one alone (75 to 78 s against 79 s), so a
+      CI run's wall time follows its total CPU time.
+    - Clock edges of 1 ns instead of 5 ns (kept): the whole top bench took 1,160 s at tt against 1,355 s,
+      settle 110 s against 171 s, startup 225 s against 254 s, supply 656 s against 735 s. The figures
+      moved by less than their margins: fn_err_lsb 0.023699, 0.015907 and 0.073338 (tt, slow_cold,
+      fast_hot) against 0.023631, 0.015848 and 0.073689 in the CI run of 900528e; t_settle_us 0.0166,
+      0.0207, 0.0098; t_ready_us 72.555, 62.445, 81.387; idd_max_ua 12.346 against 12.49. Every clocked
+      bench ran through at the three corners with these edges.
+    - The loop bench (kept): each of its 40 operating points failed 100 direct Newton iterations before
+      dynamic gmin stepping found it; `.option noopiter` goes straight to gmin stepping, 426 iterations
+      an operating point against 715, 156 s a run at tt against 184 s, the same phase margins (66.31,
+      68.69, 61.79 deg). KLU made an operating point slower (1,353 iterations).
+    - No gain, dropped: the logic's input bridges with 1 ps delays and d_cosim with a 10 ps delay
+      (3,995 and 4,054 time points against 4,079).
+    - Looser step control, dropped again: reltol 1e-3 with 1 ns edges stopped at the first clock edge
+      (2.0 us, tt); xtrtol=3 with cshunt 1e-17 and rshunt 1e12 ran the settle bench at slow_cold and at
+      ss, 1.08 V, 85 C (72 and 85 s), but the top bench's high half at slow_cold stopped at 100.5 us.
+    - What the stop (design review R4) is not. At slow_cold, xtrtol=7, a top deck to 92 us stopped 1.5 ns
+      into a clock edge, "cause unrecorded", at 2.5 us; with cshunt 1e-17 at 80.0 us, with trapezoidal
+      integration at 83.5 us, with cshunt 1e-16 at 87.5 us; rshunt 1e12 alone did not move it; with both
+      cshunt and rshunt it ran to 92 us. Without any XSPICE device (codes held through 1 kOhm, trtol 7)
+      the whole DAC stopped at the first rising edge (2.0 us) with "trouble with node vdd"; with the 19
+      latches on a supply of their own it ran; the 19 latches alone on the 1 Ohm supply ran; with an
+      ideal supply it stopped with trouble at the bias's diode node ps. A clock from an XSPICE digital
+      source through a dac_bridge stopped even at ngspice's own trtol. The latches' clock edges acting
+      on the rest of the DAC through the supply and bias are part of it; the cause is still not found,
+      and the clocked benches keep ngspice's trtol.
+
+37. **The faults check simulates the whole specification a second time.** In a faults-only run
+    (`signoff run signoff/duidac.toml --only faults`, signoff 1.6c), the patched copy ran with
+    `--items=range_ratio` (the compliance bench at its three corners), and then a clean copy ran with
+    `--items=` and no item named (build/signoff/duidac/faults/clean-spec/run.log.cmd), which started every
+    bench at every corner and sample again. A CI run therefore simulates the specification twice, and the
+    README's table of bench times covers the first of the two only. Not changed here: it is how the
+    sign-off command runs, and the owner is asked about it.
