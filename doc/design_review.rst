@@ -172,7 +172,9 @@ of that commit; hand runs are `signoff sim` runs of one bench.
      - settle and top benches at ss, 1.08 V, 85 C, hand runs (signoff sim --corner slow_cold --at
        temp=85): the top bench runs through, fn_err_lsb 0.095 LSB; the settle bench
        runs, t_settle_us 0.0237; in the crossings run of 8a44f33 the settle bench runs at all six
-       crossings (0.0085 to 0.0237 us). The reset case is now in the startup bench (R2).
+       crossings (0.0085 to 0.0237 us). The reset case is now in the startup bench (R2). With 1 ns clock
+       edges (commit de0f543, hand runs at ss, 1.08 V, 85 C): top fn_err_lsb 0.095237, settle
+       t_settle_us 0.0235, startup t_ready_us 87.086; the rest of the crossings run is from 5 ns edges.
    * - R7
      - minor
      - A CI run took about 41 minutes on 8 cores: the top bench 21 to 31 CPU-minutes a corner, and
@@ -181,8 +183,12 @@ of that commit; hand runs are `signoff sim` runs of one bench.
        runs at reltol 1e-5 and chgtol 1e-12 (45 % less CPU, same figures); every deck prints its CPU time
        (tools/bench_times.py writes the README's table). Looser time steps in the clocked benches (xtrtol,
        chgtol) stop them at clock edges (doc/failures.md, 25 and 26), so they keep ngspice's tolerances.
-     - CI run named in the README: its wall time and the CPU time of each bench are given there. Over the
-       30-minute target on this machine: open.
+       The clocked benches now have 1 ns clock edges (about 14 % fewer time points at the same figures)
+       and the loop bench goes straight to gmin stepping (15 % less time) (doc/failures.md, 36).
+     - CI run of de0f543 (clean clone): 18.6 minutes on 8 cores, 135 CPU-minutes, SIGNOFF OPEN; the time
+       of each bench is in the README. The run before (900528e) took 31.2 minutes; unchanged benches ran
+       about 40 % faster in the later run too, so part of the gain is the machine's. Met for the
+       schematics; the extracted array's benches are not in CI yet.
    * - R5
      - serious
      - Supply rejection: Cr from vdd to r lets r follow the supply above the replica loop's crossover;

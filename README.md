@@ -32,8 +32,8 @@ wire loads; 'Where' names the corner (and mismatch sample) of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.023631 | LSB | tt | 0.023631 | 0.023631 | met on the schematic |
-| Main function at every corner: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.073689 | LSB | fast_hot | 0.015848 | 0.073689 | met on the schematic |
+| Main function at typical: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.023699 | LSB | tt | 0.023699 | 0.023699 | met on the schematic |
+| Main function at every corner: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.073338 | LSB | fast_hot | 0.015907 | 0.073338 | met on the schematic |
 | \|DNL\|, low range (4 uA), extracted array | at most 0.5 | 0.006606 | LSB | slow_cold | 0.004969 | 0.006606 | met on the schematic |
 | \|DNL\|, high range (16 uA), extracted array | at most 0.5 | 0.011651 | LSB | fast_hot | 0.006188 | 0.011651 | met on the schematic |
 | \|INL\|, low range, every sample of a fixed-seed 30-sample mismatch run, slow corner, 1.08 V, -20 C | at most 1 | 0.26274 | LSB | slow_cold sample 29 | 0.10262 | 0.26274 | met on the schematic |
@@ -41,10 +41,10 @@ wire loads; 'Where' names the corner (and mismatch sample) of the worst value.
 | Full-scale change as output and dump node move from 0.65 to 0.9 V, low range | at most 0.5 | 0.026498 | LSB | fast_hot | 0.018604 | 0.026498 | met on the schematic |
 | Full-scale change as output and dump node move from 0.65 to 0.9 V, high range | at most 0.5 | 0.058206 | LSB | fast_hot | 0.015093 | 0.058206 | met on the schematic |
 | Full-scale ratio of the high range to the low range, output at 0.75 V | at least 3.96, at most 4.04 | 3.9793 |  | fast_hot | 3.9793 | 3.9924 | met on the schematic |
-| Major-carry step (127 to 128 and back), high range, into 1 kOhm and 5 pF held at 0.75 V: time from the switching clock edge to within 0.5 LSB, extracted array | at most 1 | 0.0212 | us | slow_cold | 0.0098 | 0.0212 | met on the schematic |
-| Supply current less the current steered to the output or the dump node, worst code, high range | at most 40 | 12.49 | uA | tt | 12.49 | 12.49 | met on the schematic |
+| Major-carry step (127 to 128 and back), high range, into 1 kOhm and 5 pF held at 0.75 V: time from the switching clock edge to within 0.5 LSB, extracted array | at most 1 | 0.0207 | us | slow_cold | 0.0098 | 0.0207 | met on the schematic |
+| Supply current less the current steered to the output or the dump node, worst code, high range | at most 40 | 12.346 | uA | tt | 12.346 | 12.346 | met on the schematic |
 | Worst phase margin of every feedback loop of the IP (the dump-node regulator, the bias replica loop and any other), at codes 0 and 255, both ranges, vcm 0.65 and 0.9 V | at least 45 | 61.79 | deg | fast_hot | 61.79 | 68.69 | met on the schematic |
-| From the end of a 10 us supply ramp, with the reference present and the logic in reset, to the output within 0.5 LSB of its final current and the dump node within 10 mV of vcm; worst of codes 0 and 255 and of a clock that starts late | at most 100 | 81.388 | us | fast_hot | 62.456 | 81.388 | met on the schematic |
+| From the end of a 10 us supply ramp, with the reference present and the logic in reset, to the output within 0.5 LSB of its final current and the dump node within 10 mV of vcm; worst of codes 0 and 255 and of a clock that starts late | at most 100 | 81.387 | us | fast_hot | 62.445 | 81.387 | met on the schematic |
 | \|Model full-scale current minus transistors'\|, low range, as a share of the transistors' | at most 1 |  | % |  |  |  | not measured |
 | \|Model full-scale current minus transistors'\|, high range, as a share of the transistors' | at most 1 |  | % |  |  |  | not measured |
 | Failures of the self-checking logic bench and of the reset test that fails on any unknown output | at most 0 |  |  |  |  |  | not measured |
@@ -65,30 +65,33 @@ in the high range. Over those samples the high range's full scale spreads with a
 of the two full scales lies between 3.942 and 4.033 (sigma 0.53 %). The range_ratio row is judged at the three
 corners without mismatch.
 
-The figures above are from a CI run (`.ci/run` in a clean clone of commit 900528e), which took 31.2 minutes
-on this machine's 8 cores (230 CPU-minutes), over the 30 the project aims at. It ended SIGNOFF OPEN with
-every row that has a bench met and the planted fault caught.
+The figures above are from a CI run (`.ci/run` in a clean clone of commit de0f543), which took 18.6 minutes
+on this machine's 8 cores (135 CPU-minutes of user time). It ended SIGNOFF OPEN with every row that has a
+bench met, the planted fault caught and the 124 measurement tests passed.
 
-Time of each bench's runs in the CI run named above the results table, as ngspice's `rusage time` line
-that ends each deck reports it ("Total analysis time"; `python3 tools/bench_times.py build/signoff/duidac/spec
-README.md` writes the table). The runs shared the machine's 8 cores, one ngspice thread each, and these
-times add up to 309 minutes against 230 CPU-minutes that `time` gave for the whole run, so ngspice's figure
-includes time spent waiting for a core: read it as the share of the run, not as pure CPU time. The top and
-supply benches run as two halves side by side (benches/halves.sh), and a run's time is the sum of both. The
-256-code supply sweep (`make supply-full`, not in CI) took about 73 CPU-minutes (doc/supply_full.md).
+Time of each bench's runs in that CI run, as ngspice's `rusage time` line that ends each deck reports it
+("Total analysis time"; `python3 tools/bench_times.py build/signoff/duidac/spec README.md` writes the table).
+The runs shared the machine's 8 cores, one ngspice thread each, so ngspice's figure includes time spent
+waiting for a core: read it as the share of the run, not as pure CPU time. The top and supply benches run as
+two halves side by side (benches/halves.sh), and a run's time is the sum of both. The CI run before (commit
+900528e) took 31.2 minutes. 1 ns clock edges took about 14 % off the clocked benches, and straight gmin
+stepping 15 % off the loop bench (hand runs, doc/failures.md, 36), but the benches that did not change
+(compliance, linearity) also took about 40 % less time in this run than in that one, so most of the
+difference is the machine's speed on the day, not the decks. The 256-code supply sweep (`make supply-full`,
+not in CI, 5 ns clock edges) took about 73 CPU-minutes (doc/supply_full.md).
 
 <!-- times: begin -->
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| compliance | 3 | fast_hot 1.4; slow_cold 1.4; tt 1.4 | 4.2 |
-| linearity | 33 | fast_hot 0.8; slow_cold 1.2; tt 0.9; 30 samples 0.9 to 1.3 | 36.3 |
-| loop | 3 | fast_hot 14.7; slow_cold 9.2; tt 8.2 | 32.1 |
-| settle | 3 | fast_hot 5.4; slow_cold 5.3; tt 5.2 | 15.9 |
-| startup | 3 | fast_hot 6.5; slow_cold 7.7; tt 8.6 | 22.8 |
-| supply | 1 | tt 29.2 | 29.2 |
-| top | 3 | fast_hot 57.6; slow_cold 56.0; tt 54.7 | 168.2 |
-| all | 49 | | 308.9 |
+| compliance | 3 | fast_hot 0.8; slow_cold 0.9; tt 0.8 | 2.4 |
+| linearity | 33 | fast_hot 0.6; slow_cold 0.6; tt 0.7; 30 samples 0.5 to 0.9 | 20.6 |
+| loop | 3 | fast_hot 5.0; slow_cold 5.9; tt 5.0 | 16.0 |
+| settle | 3 | fast_hot 2.6; slow_cold 3.0; tt 2.7 | 8.3 |
+| startup | 3 | fast_hot 4.6; slow_cold 5.5; tt 6.4 | 16.5 |
+| supply | 1 | tt 18.4 | 18.4 |
+| top | 3 | fast_hot 32.1; slow_cold 33.8; tt 32.7 | 98.6 |
+| all | 49 | | 180.8 |
 
 <!-- times: end -->
 

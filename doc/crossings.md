@@ -23,6 +23,10 @@ operating point of one condition fell back to a transient one, and tools/loops.p
 loop bench has since been given a starting guess (.nodeset) for the replica loop, and at ss_hv_cold it
 then read pm_min_deg 68.49 deg (hand run, doc/failures.md, 27); ff_lv_cold has not been run again.
 
+The clocked benches of that run (settle, startup) had 5 ns clock edges; since commit de0f543 they have 1 ns
+edges, and hand runs at ss_lv_hot with them read t_settle_us 0.0235 and t_ready_us 87.086; the other
+crossings have not been run again with them.
+
 <!-- crossings: begin -->
 
 ### compliance

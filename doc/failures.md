@@ -272,10 +272,9 @@ wip-bias-array until they pass a whole sign-off run. Failures met there (hand ru
       on the rest of the DAC through the supply and bias are part of it; the cause is still not found,
       and the clocked benches keep ngspice's trtol.
 
-37. **The faults check simulates the whole specification a second time.** In a faults-only run
-    (`signoff run signoff/duidac.toml --only faults`, signoff 1.6c), the patched copy ran with
-    `--items=range_ratio` (the compliance bench at its three corners), and then a clean copy ran with
-    `--items=` and no item named (build/signoff/duidac/faults/clean-spec/run.log.cmd), which started every
-    bench at every corner and sample again. A CI run therefore simulates the specification twice, and the
-    README's table of bench times covers the first of the two only. Not changed here: it is how the
-    sign-off command runs, and the owner is asked about it.
+37. **A second run of the whole specification, seen only in a faults-only run.** `signoff run
+    signoff/duidac.toml --only faults` ran the patched copy with `--items=range_ratio` (the compliance bench at
+    its three corners) and then a clean copy with `--items=` and no item named, which started every bench at
+    every corner and sample again; it was stopped. This was first read as a cost of every CI run, but in the
+    whole CI run of de0f543 the faults check took 49 s and ran the patched copy only, so it does not add to
+    CI's time.
