@@ -6,6 +6,7 @@
 #   make cosim   the logic's co-simulation builds (build/cosim/*.vvp)
 #   make supply-full   the supply bench over all 256 codes at typical (about 73 CPU-minutes; outside CI)
 #   make crossings     the block benches at the six corner crossings (outside CI), into doc/crossings.md
+#   make psrr          supply rejection at the three corners (outside CI: no row of the specification)
 #
 # signoff is the project's sign-off command (installed on the machine); only its verdict SIGNOFF PASS is signed off.
 
@@ -16,7 +17,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all sim check test signoff supply-full crossings clean
+.PHONY: all sim check test signoff supply-full crossings psrr clean
 all: cosim
 
 sim: cosim
@@ -53,6 +54,14 @@ crossings: cosim
 	xargs -P 4 -L 1 sh -c 'echo "crossings: $$0 at $$1"; $(SIGNOFF) sim crossings/duidac.toml $$0 --corner $$1 --samples 0 \
 	  --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1 || echo "crossings: $$0 at $$1 failed"'
 	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.md
+
+# Supply rejection (design review R5), one run a corner; the figures are printed by tools/psrr.py.
+PSRR_CORNERS := tt slow_cold fast_hot
+psrr:
+	@mkdir -p build/psrr
+	@for c in $(PSRR_CORNERS); do $(SIGNOFF) sim signoff/duidac.toml psrr --corner $$c --samples 0 \
+	  --out build/psrr/$$c > build/psrr/$$c.log 2>&1 & done; wait
+	@for c in $(PSRR_CORNERS); do echo "psrr at $$c:"; $(PYTHON) tools/psrr.py build/psrr/$$c/spec/psrr/$$c || exit 1; done
 
 clean:
 	rm -rf build

@@ -1,0 +1,102 @@
+* psrr: supply rejection of duidac's output current, code 255, both ranges
+*
+* The analog core (duidac_an) at code 255, with the reference current clean and the supply carrying the
+* disturbance. Supply through 1 Ohm from Vsup; iref 1 uA from its own supply (10 GOhm); rng and vcm through
+* 1 kOhm; output through a zero-volt source and the TIA's 1 kOhm to a source at vcm (0.75 V). Code 255 held
+* as the latches hold it: every q from the supply node through 1 kOhm (a latch output follows its supply),
+* every qb to vss through 1 kOhm. High range, then low (alter):
+*   AC   1 V on Vsup, 100 Hz to 10 MHz, 20 points a decade: i(vio) in A per V of supply, to psrr_ac_RANGE.dat;
+*   tran the supply dips by 10 mV for 30 us (1 us edges) from 20 us, run to 100 us: i(vio) to
+*        psrr_dip_RANGE.dat.
+* The operating point's output current is printed (op_iout_RANGE_ua) for tools/psrr.py, which takes the LSB
+* as that current / 255 (code 0's output is below 1e-4 LSB in the loop bench) and checks that the output is
+* within 10 % of the range's full scale before it judges anything.
+
+.include ../spice/duidac_core.sp
+
+.csparam vddc = {vdd}  $ the corner's supply, for the alter statements below
+
+Vsup vsup 0 dc {vdd} ac 1 PWL(0 {vdd} 20u {vdd} 21u {vdd-0.01} 51u {vdd-0.01} 52u {vdd})
+Rsup vsup vdd 1  $ supply source impedance
+Vrsup vrsup 0 {vdd}  $ the reference's own supply (iref is the bench's), clean
+Iref vrsup iref dc 1u  $ 1 uA into the iref pin
+Rref vrsup iref 10g  $ its output impedance (a cascoded source)
+Vrng rngs 0 {vdd}
+Rrng rngs rng 1k
+Vvcm vcms 0 0.75
+Rvcm vcms vcm 1k  $ TIA common-mode output impedance
+Vio iom iout 0  $ output (sink) current, read through a zero-volt source: positive into the pin
+Rtia iom tia 1k  $ TIA input
+Vtia tia 0 0.75  $ TIA virtual ground, at vcm
+
+* code 255: q high from the supply node, qb low, 1 kOhm each
+Rq1 vdd q1 1k
+Rq2 vdd q2 1k
+Rq3 vdd q3 1k
+Rq4 vdd q4 1k
+Rq5 vdd q5 1k
+Rq6 vdd q6 1k
+Rq7 vdd q7 1k
+Rq8 vdd q8 1k
+Rq9 vdd q9 1k
+Rq10 vdd q10 1k
+Rq11 vdd q11 1k
+Rq12 vdd q12 1k
+Rq13 vdd q13 1k
+Rq14 vdd q14 1k
+Rq15 vdd q15 1k
+Rq16 vdd q16 1k
+Rq17 vdd q17 1k
+Rq18 vdd q18 1k
+Rq19 vdd q19 1k
+Rqb1 qb1 0 1k
+Rqb2 qb2 0 1k
+Rqb3 qb3 0 1k
+Rqb4 qb4 0 1k
+Rqb5 qb5 0 1k
+Rqb6 qb6 0 1k
+Rqb7 qb7 0 1k
+Rqb8 qb8 0 1k
+Rqb9 qb9 0 1k
+Rqb10 qb10 0 1k
+Rqb11 qb11 0 1k
+Rqb12 qb12 0 1k
+Rqb13 qb13 0 1k
+Rqb14 qb14 0 1k
+Rqb15 qb15 0 1k
+Rqb16 qb16 0 1k
+Rqb17 qb17 0 1k
+Rqb18 qb18 0 1k
+Rqb19 qb19 0 1k
+
+XDUT vdd 0 iref vcm rng q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18 qb19 iout dump duidac_an
+
+* starting guess and gmin stepping as in the loop bench (benches/loop.sp)
+.nodeset v(xdut.xbias.r)=0.72 v(xdut.xbias.vgr)=0.3 v(xdut.vbn)=0.3
+.option noopiter
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach rg 1 0
+  if $rg = 1
+    alter vrng dc = $&vddc
+    set rt = hi
+  else
+    alter vrng dc = 0
+    set rt = lo
+  end
+  op
+  let iout_ua = 1e6 * i(vio)
+  echo op_iout_{$rt}_ua = $&iout_ua
+  ac dec 20 100 10meg
+  let iac = i(vio)
+  wrdata psrr_ac_{$rt}.dat iac
+  tran 0.1u 100u 0 0.5u
+  let idip = i(vio)
+  wrdata psrr_dip_{$rt}.dat idip
+end
+* CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)
+rusage time
+.endc
+.end
