@@ -7,6 +7,7 @@
 #   make supply-full   the supply bench over all 256 codes at typical (about 73 CPU-minutes; outside CI)
 #   make crossings     the block benches at the six corner crossings (outside CI), into doc/crossings.md
 #   make psrr          supply rejection at the three corners (outside CI: no row of the specification)
+#   make ratio-mismatch  the range ratio and full scales over 30 mismatch samples at typical (outside CI)
 #
 # signoff is the project's sign-off command (installed on the machine); only its verdict SIGNOFF PASS is signed off.
 
@@ -17,7 +18,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all sim check test signoff supply-full crossings psrr clean
+.PHONY: all sim check test signoff supply-full crossings psrr ratio-mismatch clean
 all: cosim
 
 sim: cosim
@@ -62,6 +63,13 @@ psrr:
 	@for c in $(PSRR_CORNERS); do $(SIGNOFF) sim signoff/duidac.toml psrr --corner $$c --samples 0 \
 	  --out build/psrr/$$c > build/psrr/$$c.log 2>&1 & done; wait
 	@for c in $(PSRR_CORNERS); do echo "psrr at $$c:"; $(PYTHON) tools/psrr.py build/psrr/$$c/spec/psrr/$$c || exit 1; done
+
+# The range ratio over mismatch (design review R3): the compliance bench over 30 fixed-seed samples at tt,
+# then the spread of its figures (the full scale is 255 LSB).
+ratio-mismatch:
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/duidac.toml compliance --corner tt --samples 30 --out build/ratio > build/ratio.log 2>&1
+	$(PYTHON) tools/sample_stats.py build/ratio/spec compliance fs_ratio lsb_high_na lsb_low_na
 
 clean:
 	rm -rf build
