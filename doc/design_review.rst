@@ -134,9 +134,10 @@ of that commit; hand runs are `signoff sim` runs of one bench.
        bounds (doc/failures.md, 27).
      - linearity bench, 30 mismatch samples at slow_cold (rows inl, inl_stretch): every sample gives a
        figure (CI run named in the README). Crossings run of 8a44f33 (doc/crossings.md): compliance at ss,
-       1.32 V, -20 C reads dfs_low_lsb 0.018, fs_ratio 3.993; the loop bench's check refused the fallback
-       at ss_hv_cold and ff_lv_cold; with the starting guess ss_hv_cold reads pm_min_deg 68.49 (hand run).
-       ff_lv_cold not run again: open.
+       1.32 V, -20 C read dfs_low_lsb 0.018, fs_ratio 3.993; the loop bench's check refused the fallback
+       at ss_hv_cold and ff_lv_cold. Crossings run of 5014204, with the starting guess: every bench gives
+       its figures at all six crossings; compliance at ss, 1.32 V, -20 C reads dfs_low_lsb 0.018151 and
+       fs_ratio 3.9926; the loop bench reads 68.57 deg at ss_hv_cold and 65.92 deg at ff_lv_cold.
    * - R2
      - serious
      - Asserting rst_n with the supply up and code 255 latched stopped ngspice with "timestep too small".
@@ -145,14 +146,20 @@ of that commit; hand runs are `signoff sim` runs of one bench.
        tools/startup.py prints reset_to_zero_us (output within 0.5 LSB of code 0) and ends the last case's
        window at the reset.
      - startup bench: reset_to_zero_us 0.0367 us at tt (hand run); 0.036 to 0.041 us at the six crossings
-       (crossings run of 8a44f33); the three sign-off corners in the CI run named in the README.
+       (crossings runs of 8a44f33 and 5014204); the three sign-off corners in the CI run named in the
+       README.
    * - R3
      - serious
      - The range ratio under mismatch: sigma 0.49 % at tt, three of ten fast_hot samples below 3.96.
-     - On branch wip-bias-array, not yet signed off: replica feed units of nine times the area, steered at
-       their drains; make ratio-mismatch runs the compliance bench over 30 samples (doc/mismatch.md there).
-     - Hand runs on that branch: fs_ratio 3.974 to 4.016, sigma 0.246 % (tt); 3.971 to 4.003, sigma 0.213 %
-       (fast_hot), none outside 1 %; full-scale sigma 3.50 % (tt). Not in CI yet: open.
+     - `make ratio-mismatch` runs the compliance bench over 30 fixed-seed samples at tt and prints the
+       spread of fs_ratio and of both full scales. The sizing is not changed here: a first cut on a branch
+       (wip-bias-array) that did not land and is not in this repository had replica feed units of nine
+       times the area, steered at their drains. To be built again.
+     - `make ratio-mismatch` on the present bias (commit 2889601, schematic, tt): fs_ratio 3.9512 (sample
+       4) to 4.0358 (sample 26), mean 3.9925, sigma 0.0196 (0.49 %): sample 4 lies outside 4 within 1 %,
+       three sigma is 1.5 %; full scale sigma 3.47 % (high range) and 3.51 % (low). Open.
+       Hand runs of that first cut: fs_ratio 3.974 to 4.016, sigma 0.246 % (tt); 3.971 to 4.003, sigma 0.213 %
+       (fast_hot), none outside 1 %; full-scale sigma 3.50 % (tt). Not in this repository: open.
    * - R4
      - serious
      - "timestep too small" at a code edge: the settle bench at ss, 1.08 V, 85 C stopped at 83.5 us, the
@@ -174,7 +181,8 @@ of that commit; hand runs are `signoff sim` runs of one bench.
        runs, t_settle_us 0.0237; in the crossings run of 8a44f33 the settle bench runs at all six
        crossings (0.0085 to 0.0237 us). The reset case is now in the startup bench (R2). With 1 ns clock
        edges (commit de0f543, hand runs at ss, 1.08 V, 85 C): top fn_err_lsb 0.095237, settle
-       t_settle_us 0.0235, startup t_ready_us 87.086; the rest of the crossings run is from 5 ns edges.
+       t_settle_us 0.0235, startup t_ready_us 87.086; the crossings run of 5014204 (1 ns edges) runs the
+       settle bench at all six crossings (0.0085 to 0.0235 us).
    * - R7
      - minor
      - A CI run took about 41 minutes on 8 cores: the top bench 21 to 31 CPU-minutes a corner, and
@@ -193,11 +201,17 @@ of that commit; hand runs are `signoff sim` runs of one bench.
      - serious
      - Supply rejection: Cr from vdd to r lets r follow the supply above the replica loop's crossover;
        1.24 LSB per mV (high range) and 3.58 (low) at tt, a 10 mV dip moved the output by 7.7 LSB.
-     - On branch wip-bias-array, not yet signed off: Cr from r to vss with a start-up pull-up of r that
-       turns off once the replica conducts; a psrr bench (ripple 100 Hz to 10 MHz, a 10 mV 30 us dip).
-     - Hand runs on that branch (psrr bench, schematic): 0.026 / 0.053 LSB per mV (high / low, tt), 0.031 /
+     - The psrr bench (benches/psrr.sp, tools/psrr.py with its tests, `make psrr`, outside CI since no row
+       holds it): code 255, AC on the supply from 100 Hz to 10 MHz and a 10 mV, 30 us dip, both ranges.
+       The repair is not built here: a first cut on the same branch (not in this repository, to be built
+       again) had Cr from r to vss with a start-up pull-up of r that turns off once the replica conducts.
+     - `make psrr` on the present bias (schematic, commit be597d0): worst 1.24 / 3.60 LSB per mV (high /
+       low, tt, near 30 and 22 kHz), 1.32 / 4.02 (slow_cold), 1.12 / 2.65 (fast_hot); 0.007 to 0.025 at
+       100 Hz; the dip moves the output by 7.97 / 24.3 LSB (tt), 8.77 / 27.2 (slow_cold), 6.99 / 18.0
+       (fast_hot). Against the 0.1 LSB per mV aimed at: open.
+       Hand runs of that first cut (psrr bench, schematic): 0.026 / 0.053 LSB per mV (high / low, tt), 0.031 /
        0.067 (slow_cold), 0.025 / 0.043 (fast_hot); dip 0.17 / 0.34 LSB (tt). Its loop bench at slow_cold
-       still falls back at one operating point (doc/failures.md, 32), and its top bench was not run: open.
+       still fell back at one operating point (doc/failures.md, 32), and its top bench was not run: open.
    * - R6
      - minor
      - rngq drives the bias directly, so the range changes at the rising edge, half a period before the

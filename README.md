@@ -65,6 +65,11 @@ in the high range. Over those samples the high range's full scale spreads with a
 of the two full scales lies between 3.942 and 4.033 (sigma 0.53 %). The range_ratio row is judged at the three
 corners without mismatch.
 
+At typical, `make ratio-mismatch` (30 fixed-seed samples of the compliance bench, commit 2889601, schematic)
+reads the full scale's sigma as 3.47 % in the high range and 3.51 % in the low range, and the range ratio
+between 3.951 and 4.036 (sigma 0.49 %): one sample of the 30 lies outside 4 within 1 % (design review R3,
+open).
+
 The figures above are from a CI run (`.ci/run` in a clean clone of commit de0f543), which took 18.6 minutes
 on this machine's 8 cores (135 CPU-minutes of user time). It ended SIGNOFF OPEN with every row that has a
 bench met, the planted fault caught and the 124 measurement tests passed.
@@ -111,7 +116,7 @@ failed stands on the pending list.
 ## Reset and range changes
 
 rst_n is asynchronous: every cell goes to the dump side at once, and the output is within 0.5 LSB of code 0
-0.036 to 0.038 us after rst_n falls (reset_to_zero_us, startup bench, CI run of 900528e, schematic). After release the DAC is at code 0 in the
+0.036 to 0.039 us after rst_n falls (reset_to_zero_us, startup bench, CI run of de0f543, schematic). After release the DAC is at code 0 in the
 low range. A range change, after reset or at any clock edge, moves the bias's gate line: allow the 67 to
 81 us of range_settle_us (top bench, same run) before you rely on codes in the new range. rngq changes the bias at the
 rising clock edge, half a period before the cells take the code registered with it.
@@ -125,10 +130,15 @@ rising clock edge, half a period before the cells take the code registered with 
   top_low.sp, supply_a.sp and supply_b.sp) with the set-up they share in whole_dac.inc; benches/halves.sh runs
   a bench's two halves side by side. `benches/cosim/`: the logic's co-simulation (d_cosim with Icarus) and the
   code sequences.
-- `tools/`: measurement code (INL and DNL, main-function error, settling, per-code supply average, phase margin)
+- `tools/`: measurement code (INL and DNL, main-function error, settling, per-code supply average, phase margin,
+  supply rejection)
   with its tests (`make test`).
 - `signoff/`: duidac.toml (kind models), the locked duidac.limits.toml, the locked dac_array.limits.toml (for the
   drawn array's own configuration, which comes with the layout), and pending.
 - `crossings/duidac.toml`: the block benches at the six corner crossings (`make crossings`, outside CI).
+- `make psrr`: supply rejection at the three corners (benches/psrr.sp, tools/psrr.py; outside CI, since no row
+  of the specification holds it; design review R5).
+- `make ratio-mismatch`: the range ratio and both full scales over 30 mismatch samples at typical (outside CI;
+  design review R3).
 - `doc/`: design_review.rst (the review's findings and the runs that cover them), failures.md, supply_full.md,
   crossings.md.

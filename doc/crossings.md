@@ -16,16 +16,12 @@ corner list of its own is judged there as at the sign-off corners.
 | ss_lv_cold_bcs | ss | 1.08 V | -20 C | bcs |
 | ff_hv_hot_wcs | ff | 1.32 V | 85 C | wcs |
 
-The tables below are from the crossings run of commit 8a44f33 (schematics), written by
+The tables below are from the crossings run of commit 5014204 (schematics; its benches are those of de0f543:
+1 ns clock edges, and the loop bench with its starting guess and straight gmin stepping), written by
 `python3 tools/crossings_table.py build/crossings doc/crossings.md` from that run's logs. Every bench gave
-its figures and met its rows there, except the loop bench at ss_hv_cold and ff_lv_cold: at those two the
-operating point of one condition fell back to a transient one, and tools/loops.py refused the run. The
-loop bench has since been given a starting guess (.nodeset) for the replica loop, and at ss_hv_cold it
-then read pm_min_deg 68.49 deg (hand run, doc/failures.md, 27); ff_lv_cold has not been run again.
-
-The clocked benches of that run (settle, startup) had 5 ns clock edges; since commit de0f543 they have 1 ns
-edges, and hand runs at ss_lv_hot with them read t_settle_us 0.0235 and t_ready_us 87.086; the other
-crossings have not been run again with them.
+its figures and met its rows at every crossing. In the run before (8a44f33, 5 ns edges, no starting guess)
+the loop bench's operating point of one condition fell back to a transient one at ss_hv_cold and ff_lv_cold,
+and tools/loops.py refused those runs (doc/failures.md, 27); now they read 68.57 and 65.92 deg.
 
 <!-- crossings: begin -->
 
@@ -56,9 +52,9 @@ crossings have not been run again with them.
 | crossing | pm_reg_min_deg | pm_bias_min_deg | pm_buf_min_deg | pm_min_deg | rows |
 |---|---|---|---|---|---|
 | ff_hv_hot_wcs | 85.42 | 65.17 | 82.19 | 65.17 | loop_stability met on the schematic (65.17) |
-| ff_lv_cold |  |  |  |  | loop_stability not measured (1) |
+| ff_lv_cold | 83.89 | 65.92 | 79.97 | 65.92 | loop_stability met on the schematic (65.92) |
 | ff_lv_hot | 82.41 | 61.77 | 81.88 | 61.77 | loop_stability met on the schematic (61.77) |
-| ss_hv_cold |  |  |  |  | loop_stability not measured (1) |
+| ss_hv_cold | 87.64 | 68.57 | 78.68 | 68.57 | loop_stability met on the schematic (68.57) |
 | ss_lv_cold_bcs | 84.22 | 65.59 | 78.41 | 65.59 | loop_stability met on the schematic (65.59) |
 | ss_lv_hot | 85.52 | 64.08 | 81.99 | 64.08 | loop_stability met on the schematic (64.08) |
 
@@ -66,22 +62,22 @@ crossings have not been run again with them.
 
 | crossing | t_settle_us | rows |
 |---|---|---|
-| ff_hv_hot_wcs | 0.0176 | settle met on the schematic (0.0176) |
-| ff_lv_cold | 0.0126 | settle met on the schematic (0.0126) |
+| ff_hv_hot_wcs | 0.0175 | settle met on the schematic (0.0175) |
+| ff_lv_cold | 0.0124 | settle met on the schematic (0.0124) |
 | ff_lv_hot | 0.0085 | settle met on the schematic (0.0085) |
-| ss_hv_cold | 0.0172 | settle met on the schematic (0.0172) |
-| ss_lv_cold_bcs | 0.018 | settle met on the schematic (0.018) |
-| ss_lv_hot | 0.0237 | settle met on the schematic (0.0237) |
+| ss_hv_cold | 0.0171 | settle met on the schematic (0.0171) |
+| ss_lv_cold_bcs | 0.0176 | settle met on the schematic (0.0176) |
+| ss_lv_hot | 0.0235 | settle met on the schematic (0.0235) |
 
 ### startup
 
 | crossing | t_ready_us | reset_to_zero_us | rows |
 |---|---|---|---|
-| ff_hv_hot_wcs | 87.207 | 0.0369 | startup met on the schematic (87.207) |
-| ff_lv_cold | 56.242 | 0.0357 | startup met on the schematic (56.242) |
-| ff_lv_hot | 80.821 | 0.037 | startup met on the schematic (80.821) |
+| ff_hv_hot_wcs | 87.205 | 0.037 | startup met on the schematic (87.205) |
+| ff_lv_cold | 56.241 | 0.0357 | startup met on the schematic (56.241) |
+| ff_lv_hot | 80.818 | 0.037 | startup met on the schematic (80.818) |
 | ss_hv_cold | 62.361 | 0.0366 | startup met on the schematic (62.361) |
-| ss_lv_cold_bcs | 56.282 | 0.0376 | startup met on the schematic (56.282) |
-| ss_lv_hot | 87.09 | 0.0413 | startup met on the schematic (87.09) |
+| ss_lv_cold_bcs | 56.277 | 0.0376 | startup met on the schematic (56.277) |
+| ss_lv_hot | 87.086 | 0.0413 | startup met on the schematic (87.086) |
 
 <!-- crossings: end -->

@@ -200,10 +200,11 @@ Each entry: what failed, its cause, its fix. Figures come from hand runs of sing
     pm_min_deg 68.49 with every operating point inside its checks (hand run, with the bias then in the
     work tree, which differs from 8a44f33's in its replica feed and Cr).
 
-## Bias and drawn array, not yet on main (branch wip-bias-array)
+## Bias and drawn array, a first cut that did not land
 
-The bias repair for supply rejection and the range ratio, and the drawn array, are kept on branch
-wip-bias-array until they pass a whole sign-off run. Failures met there (hand runs, schematic unless named):
+The bias repair for supply rejection and the range ratio, and the drawn array, were built as a first cut on a
+branch (wip-bias-array) that did not land and is not in this repository; they have to be built again. Failures
+met there (hand runs, schematic unless named):
 
 28. **The psrr deck ran the high range twice.** `foreach rg high low` with `if $rg = low` compares vectors,
     not strings. Fix: a numeric loop variable.
