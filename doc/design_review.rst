@@ -195,8 +195,9 @@ of that commit; hand runs are `signoff sim` runs of one bench.
        and the loop bench goes straight to gmin stepping (15 % less time) (doc/failures.md, 36).
      - CI run of de0f543 (clean clone): 18.6 minutes on 8 cores, 135 CPU-minutes, SIGNOFF OPEN; the time
        of each bench is in the README. The run before (900528e) took 31.2 minutes; unchanged benches ran
-       about 40 % faster in the later run too, so part of the gain is the machine's. Met for the
-       schematics; the extracted array's benches are not in CI yet.
+       about 40 % faster in the later run too, so part of the gain is the machine's. CI run of 7dac3dd:
+       16.0 minutes, 118 CPU-minutes. Met for the schematics; the extracted array's benches are not in CI
+       yet.
    * - R5
      - serious
      - Supply rejection: Cr from vdd to r lets r follow the supply above the replica loop's crossover;

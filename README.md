@@ -70,33 +70,34 @@ reads the full scale's sigma as 3.47 % in the high range and 3.51 % in the low r
 between 3.951 and 4.036 (sigma 0.49 %): one sample of the 30 lies outside 4 within 1 % (design review R3,
 open).
 
-The figures above are from a CI run (`.ci/run` in a clean clone of commit de0f543), which took 18.6 minutes
-on this machine's 8 cores (135 CPU-minutes of user time). It ended SIGNOFF OPEN with every row that has a
-bench met, the planted fault caught and the 124 measurement tests passed.
+The figures above are from a CI run (`.ci/run` in a clean clone of commit 7dac3dd), which took 16.0 minutes
+on this machine's 8 cores (118 CPU-minutes of user time). It ended SIGNOFF OPEN with every row that has a
+bench met, the planted fault caught and the 134 measurement tests passed. The CI run of de0f543, with the same
+benches in the sign-off run, read the same figures in 18.6 minutes.
 
 Time of each bench's runs in that CI run, as ngspice's `rusage time` line that ends each deck reports it
 ("Total analysis time"; `python3 tools/bench_times.py build/signoff/duidac/spec README.md` writes the table).
 The runs shared the machine's 8 cores, one ngspice thread each, so ngspice's figure includes time spent
 waiting for a core: read it as the share of the run, not as pure CPU time. The top and supply benches run as
-two halves side by side (benches/halves.sh), and a run's time is the sum of both. The CI run before (commit
-900528e) took 31.2 minutes. 1 ns clock edges took about 14 % off the clocked benches, and straight gmin
+two halves side by side (benches/halves.sh), and a run's time is the sum of both. The CI run of commit
+900528e took 31.2 minutes. 1 ns clock edges took about 14 % off the clocked benches, and straight gmin
 stepping 15 % off the loop bench (hand runs, doc/failures.md, 36), but the benches that did not change
-(compliance, linearity) also took about 40 % less time in this run than in that one, so most of the
-difference is the machine's speed on the day, not the decks. The 256-code supply sweep (`make supply-full`,
-not in CI, 5 ns clock edges) took about 73 CPU-minutes (doc/supply_full.md).
+(compliance, linearity) also took 40 to 45 % less time in the later runs, so most of the
+difference is the machine's speed on the day, not the decks. The table gives the run of 7dac3dd. The 256-code
+supply sweep (`make supply-full`, not in CI, 5 ns clock edges) took about 73 CPU-minutes (doc/supply_full.md).
 
 <!-- times: begin -->
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| compliance | 3 | fast_hot 0.8; slow_cold 0.9; tt 0.8 | 2.4 |
-| linearity | 33 | fast_hot 0.6; slow_cold 0.6; tt 0.7; 30 samples 0.5 to 0.9 | 20.6 |
-| loop | 3 | fast_hot 5.0; slow_cold 5.9; tt 5.0 | 16.0 |
-| settle | 3 | fast_hot 2.6; slow_cold 3.0; tt 2.7 | 8.3 |
-| startup | 3 | fast_hot 4.6; slow_cold 5.5; tt 6.4 | 16.5 |
-| supply | 1 | tt 18.4 | 18.4 |
-| top | 3 | fast_hot 32.1; slow_cold 33.8; tt 32.7 | 98.6 |
-| all | 49 | | 180.8 |
+| compliance | 3 | fast_hot 0.8; slow_cold 0.8; tt 0.7 | 2.3 |
+| linearity | 33 | fast_hot 0.5; slow_cold 0.7; tt 0.6; 30 samples 0.4 to 0.7 | 19.7 |
+| loop | 3 | fast_hot 4.4; slow_cold 4.7; tt 4.4 | 13.6 |
+| settle | 3 | fast_hot 2.9; slow_cold 3.0; tt 2.7 | 8.5 |
+| startup | 3 | fast_hot 3.4; slow_cold 4.5; tt 4.6 | 12.6 |
+| supply | 1 | tt 15.5 | 15.5 |
+| top | 3 | fast_hot 28.5; slow_cold 29.7; tt 28.8 | 87.0 |
+| all | 49 | | 159.1 |
 
 <!-- times: end -->
 
