@@ -21,7 +21,6 @@
 * Runs so far (schematic with estimated wire loads, tt, slow_cold, fast_hot; no mismatch, no extracted view, codes
 * 0 and 255 only): one unity-gain crossing for every loop and condition; regulator 82 to 93 deg near 1.8 MHz, bias
 * replica loop 62 to 70 deg at 16 to 42 kHz (worst fast_hot, high range), vdrvh buffer 80 to 82 deg near 1 MHz.
-* About 20 s of CPU a condition, 2.5 to 3.2 min a corner.
 
 .include ../spice/duidac_core.sp
 
