@@ -4,6 +4,7 @@
 #   make check   builds everything, then the measurement code's tests beside the sign-off on every configuration
 #   make test    the measurement code's tests alone
 #   make cosim   the logic's co-simulation builds (build/cosim/*.vvp)
+#   make layout  the drawn unit-cell array (build/layout/dac_array.gds, from layout/dac_array.py)
 #   make supply-full   the supply bench over all 256 codes at typical (about 73 CPU-minutes; outside CI)
 #   make crossings     the block benches at the six corner crossings (outside CI), into doc/crossings.md
 #   make psrr          supply rejection at the three corners (outside CI: no row of the specification)
@@ -18,8 +19,26 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all sim check test signoff supply-full crossings psrr ratio-mismatch clean
-all: cosim
+# Drawn array: the kit's PCells in batch KLayout, one script
+KLAYOUT     ?= klayout
+PDK_ROOT    ?= /opt/pdk
+LAYOUT_GDS  := build/layout/dac_array.gds
+
+.PHONY: all sim check test signoff layout supply-full crossings psrr ratio-mismatch clean
+all: cosim layout
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/dac_array.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -t -rd gds=$@ -r layout/dac_array.py
+
+# The layout picture in doc/layout.md, units coloured by weight (KLayout draws it from the GDS)
+.PHONY: layout-png
+layout-png: $(LAYOUT_GDS)
+	@mkdir -p doc/plots
+	PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -t \
+	  -rd gds=$(LAYOUT_GDS) -rd png=doc/plots/dac_array_layout.png -r layout/plot_layout.py
 
 sim: cosim
 	$(SIGNOFF) sim signoff/duidac.toml top --corner tt --samples 0
@@ -28,13 +47,13 @@ test:
 	bash tests/resolution.sh
 	$(PYTHON) tools/run_tests.py
 
-signoff: cosim
+signoff: cosim layout
 	@echo "signoff/pending (what is not met or not built yet):"; grep -vE '^\s*(#|$$)' signoff/pending || true
 	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; exit $$status
 
 # The tests (one of them a linearity run) go beside the sign-off run rather than before it: their log is
 # printed after the verdict, and either failing fails check.
-check: cosim
+check: cosim layout
 	@mkdir -p build
 	@$(MAKE) --no-print-directory test > build/test.log 2>&1 & tests=$$!; \
 	$(MAKE) --no-print-directory signoff; status=$$?; \

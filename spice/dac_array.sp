@@ -13,19 +13,20 @@
 * from X to iout (gate swpN) and to idump (gate swnN). Widths scale with the weight, so every cell runs
 * at one current density and one node-X voltage. swp high steers the cell to iout.
 *
-* Junction areas: the unit's four devices share diffusion between neighbours (0.38 um strips, split
-* between the two devices); the outer ends are 0.34 um strips. Wire loads are estimates for the drawn
-* array (about 330 x 80 um2 of gate in common centroid): see the cparasitic lines.
+* Junction areas: as drawn (layout/dac_array.py), each of the unit's four devices is its own diffusion,
+* stacked in y and joined by Metal1 straps, so every drain and source is a 0.34 um by 2 um strip
+* (ad = as = 0.68p, pd = ps = 4.68u). The wire loads are those of the drawn array,
+* in its extracted netlist (build/extracted/dac_array.spice); this netlist carries none.
 
 * One LSB unit: four sg13_lv_nmos W=2u L=10u in series (WL 80 um2 in all). Series stacking, not one
 * 8u/10u device: at 15.6 nA a single 8u/10u device needs its gate below 0 V at ff, 85 C; the stack's
 * W/L of 1/20 moves vbn up to 0.12 .. 0.32 V, where the bias can drive it. Area 80 um2 gives
 * sigma(I)/I near 1% at the low range's small overdrive (architecture section 2, F6).
 .subckt dac_unit d g s
-XM1 d  g n1 s sg13_lv_nmos w=2u l=10u ng=1 ad=0.68p pd=4.68u as=0.38p ps=2.38u  $ top: drain at S, outer strip
-XM2 n1 g n2 s sg13_lv_nmos w=2u l=10u ng=1 ad=0.38p pd=2.38u as=0.38p ps=2.38u  $ inner: shared strips
-XM3 n2 g n3 s sg13_lv_nmos w=2u l=10u ng=1 ad=0.38p pd=2.38u as=0.38p ps=2.38u  $ inner: shared strips
-XM4 n3 g s  s sg13_lv_nmos w=2u l=10u ng=1 ad=0.38p pd=2.38u as=0.68p ps=4.68u  $ bottom: source at vss
+XM1 d  g n1 s sg13_lv_nmos w=2u l=10u ng=1 ad=0.68p pd=4.68u as=0.68p ps=4.68u  $ top: drain at S; own diffusion, 0.34 um strips as drawn
+XM2 n1 g n2 s sg13_lv_nmos w=2u l=10u ng=1 ad=0.68p pd=4.68u as=0.68p ps=4.68u  $ inner: own diffusion, 0.34 um strips as drawn
+XM3 n2 g n3 s sg13_lv_nmos w=2u l=10u ng=1 ad=0.68p pd=4.68u as=0.68p ps=4.68u  $ inner: own diffusion, 0.34 um strips as drawn
+XM4 n3 g s  s sg13_lv_nmos w=2u l=10u ng=1 ad=0.68p pd=4.68u as=0.68p ps=4.68u  $ bottom: source at vss; own diffusion, 0.34 um strips as drawn
 .ends dac_unit
 
 * A cell of 16 units: cascode W = 16 x 1 um, switches W = 16 x 0.5 um.
@@ -49,8 +50,6 @@ XU16 s vbn vss dac_unit
 XMC x vbc s vss sg13_lv_nmos w=16u l=1u ng=4  $ cascode: 1 um/1 um per unit, same density in every cell; holds S against X
 XMP iout swp x vss sg13_lv_nmos w=8u l=1u ng=4  $ switch to iout: 0.5/1 um per unit; L = 1 um keeps Vth near 0.3 V (F3)
 XMN idump swn x vss sg13_lv_nmos w=8u l=1u ng=4  $ switch to dump: same as its pair
-XCS s vss cparasitic c=6f  $ wire: 16 unit drains to the cascode
-XCX x vss cparasitic c=2.6f  $ wire: cascode drain to the switch pair
 .ends dac_cell16
 
 * A cell of 8 units: cascode W = 8 x 1 um, switches W = 8 x 0.5 um.
@@ -66,8 +65,6 @@ XU8 s vbn vss dac_unit
 XMC x vbc s vss sg13_lv_nmos w=8u l=1u ng=2  $ cascode: 1 um/1 um per unit, same density in every cell; holds S against X
 XMP iout swp x vss sg13_lv_nmos w=4u l=1u ng=2  $ switch to iout: 0.5/1 um per unit; L = 1 um keeps Vth near 0.3 V (F3)
 XMN idump swn x vss sg13_lv_nmos w=4u l=1u ng=2  $ switch to dump: same as its pair
-XCS s vss cparasitic c=4f  $ wire: 8 unit drains to the cascode
-XCX x vss cparasitic c=1.8f  $ wire: cascode drain to the switch pair
 .ends dac_cell8
 
 * A cell of 4 units: cascode W = 4 x 1 um, switches W = 4 x 0.5 um.
@@ -79,8 +76,6 @@ XU4 s vbn vss dac_unit
 XMC x vbc s vss sg13_lv_nmos w=4u l=1u ng=1  $ cascode: 1 um/1 um per unit, same density in every cell; holds S against X
 XMP iout swp x vss sg13_lv_nmos w=2u l=1u ng=1  $ switch to iout: 0.5/1 um per unit; L = 1 um keeps Vth near 0.3 V (F3)
 XMN idump swn x vss sg13_lv_nmos w=2u l=1u ng=1  $ switch to dump: same as its pair
-XCS s vss cparasitic c=3f  $ wire: 4 unit drains to the cascode
-XCX x vss cparasitic c=1.4f  $ wire: cascode drain to the switch pair
 .ends dac_cell4
 
 * A cell of 2 units: cascode W = 2 x 1 um, switches W = 2 x 0.5 um.
@@ -90,8 +85,6 @@ XU2 s vbn vss dac_unit
 XMC x vbc s vss sg13_lv_nmos w=2u l=1u ng=1  $ cascode: 1 um/1 um per unit, same density in every cell; holds S against X
 XMP iout swp x vss sg13_lv_nmos w=1u l=1u ng=1  $ switch to iout: 0.5/1 um per unit; L = 1 um keeps Vth near 0.3 V (F3)
 XMN idump swn x vss sg13_lv_nmos w=1u l=1u ng=1  $ switch to dump: same as its pair
-XCS s vss cparasitic c=2.5f  $ wire: 2 unit drains to the cascode
-XCX x vss cparasitic c=1.2f  $ wire: cascode drain to the switch pair
 .ends dac_cell2
 
 * A cell of 1 unit: cascode W = 1 x 1 um, switches W = 1 x 0.5 um.
@@ -100,8 +93,6 @@ XU1 s vbn vss dac_unit
 XMC x vbc s vss sg13_lv_nmos w=1u l=1u ng=1  $ cascode: 1 um/1 um per unit, same density in every cell; holds S against X
 XMP iout swp x vss sg13_lv_nmos w=0.5u l=1u ng=1  $ switch to iout: 0.5/1 um per unit; L = 1 um keeps Vth near 0.3 V (F3)
 XMN idump swn x vss sg13_lv_nmos w=0.5u l=1u ng=1  $ switch to dump: same as its pair
-XCS s vss cparasitic c=2.25f  $ wire: 1 unit drains to the cascode
-XCX x vss cparasitic c=1.1f  $ wire: cascode drain to the switch pair
 .ends dac_cell1
 
 .subckt dac_array iout idump vss vbn vbc swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18 swp19 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18 swn19
@@ -125,46 +116,4 @@ XC17 iout idump vss vbn vbc swp17 swn17 dac_cell4  $ binary cell b2: 4 units
 XC18 iout idump vss vbn vbc swp18 swn18 dac_cell2  $ binary cell b1: 2 units
 XC19 iout idump vss vbn vbc swp19 swn19 dac_cell1  $ binary cell b0: 1 units
 XSPARE vss vbn vss dac_unit  $ spare unit: loads the gate line as drawn, drain tied off
-XCWO iout vss cparasitic c=60f  $ wire: iout bus across the array to its pin
-XCWD idump vss cparasitic c=60f  $ wire: dump bus across the array to its pin
-XCWB vbn vss cparasitic c=80f  $ wire: gate line across the array
-XCWC vbc vss cparasitic c=40f  $ wire: cascode gate line
-XCWP1 swp1 vss cparasitic c=8f  $ wire: drive line 1
-XCWN1 swn1 vss cparasitic c=8f
-XCWP2 swp2 vss cparasitic c=8f  $ wire: drive line 2
-XCWN2 swn2 vss cparasitic c=8f
-XCWP3 swp3 vss cparasitic c=8f  $ wire: drive line 3
-XCWN3 swn3 vss cparasitic c=8f
-XCWP4 swp4 vss cparasitic c=8f  $ wire: drive line 4
-XCWN4 swn4 vss cparasitic c=8f
-XCWP5 swp5 vss cparasitic c=8f  $ wire: drive line 5
-XCWN5 swn5 vss cparasitic c=8f
-XCWP6 swp6 vss cparasitic c=8f  $ wire: drive line 6
-XCWN6 swn6 vss cparasitic c=8f
-XCWP7 swp7 vss cparasitic c=8f  $ wire: drive line 7
-XCWN7 swn7 vss cparasitic c=8f
-XCWP8 swp8 vss cparasitic c=8f  $ wire: drive line 8
-XCWN8 swn8 vss cparasitic c=8f
-XCWP9 swp9 vss cparasitic c=8f  $ wire: drive line 9
-XCWN9 swn9 vss cparasitic c=8f
-XCWP10 swp10 vss cparasitic c=8f  $ wire: drive line 10
-XCWN10 swn10 vss cparasitic c=8f
-XCWP11 swp11 vss cparasitic c=8f  $ wire: drive line 11
-XCWN11 swn11 vss cparasitic c=8f
-XCWP12 swp12 vss cparasitic c=8f  $ wire: drive line 12
-XCWN12 swn12 vss cparasitic c=8f
-XCWP13 swp13 vss cparasitic c=8f  $ wire: drive line 13
-XCWN13 swn13 vss cparasitic c=8f
-XCWP14 swp14 vss cparasitic c=8f  $ wire: drive line 14
-XCWN14 swn14 vss cparasitic c=8f
-XCWP15 swp15 vss cparasitic c=8f  $ wire: drive line 15
-XCWN15 swn15 vss cparasitic c=8f
-XCWP16 swp16 vss cparasitic c=8f  $ wire: drive line 16
-XCWN16 swn16 vss cparasitic c=8f
-XCWP17 swp17 vss cparasitic c=8f  $ wire: drive line 17
-XCWN17 swn17 vss cparasitic c=8f
-XCWP18 swp18 vss cparasitic c=8f  $ wire: drive line 18
-XCWN18 swn18 vss cparasitic c=8f
-XCWP19 swp19 vss cparasitic c=8f  $ wire: drive line 19
-XCWN19 swn19 vss cparasitic c=8f
 .ends dac_array

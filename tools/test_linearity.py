@@ -1,5 +1,7 @@
 """Tests of tools/linearity.py: known answers, both orders of a worst, and inputs that must fail."""
 
+import contextlib
+import io
 import os
 import tempfile
 import unittest
@@ -10,17 +12,18 @@ LSB = 62.5e-9
 
 
 def sweep_file(folder, cells_on_current, leak=0.0, name="lin.dat", garble=None, dump=0.75):
-    """A file as the bench writes it: header, then time points: the start-up (code index 0, output and
-    dump far from their final values), the end of the code-0 hold, and for codes 255, 127, 128 a point on
-    the ramp (fractional index) and the end of the hold, each with the output current, the dump node and
-    the output-switch current of each cell (on-current when the code turns the cell on, else leak)."""
+    """A file as the bench writes it: header, then time points: the start-up (state 0, output and dump
+    far from their final values), the end of the state-0 hold, and for each later state a point on the
+    ramp (fractional index) and the end of the hold, each with the output current (the on-current of
+    every cell that the state's code turns on, leak for every other) and the dump node."""
     def row(time, index, code, scale=1.0, node=dump):
-        cells = [scale * (cells_on_current[k - 1] if k in lin.cells_on(code) else leak) for k in range(1, 20)]
-        return " ".join(f"{v:.12e}" for v in [time, index, sum(cells), node] + cells)
-    lines = ["time v(k) iout v(dump) " + " ".join(f"cell{k}" for k in range(1, 20))]
+        on = lin.cells_on(code)
+        current = sum(cells_on_current[k - 1] if k in on else leak for k in range(1, 20))
+        return " ".join(f"{v:.12e}" for v in [time, index, scale * current, node])
+    lines = ["time v(k) i(vio) v(dump)"]
     lines += [row(t * 1e-6, 0, 0, 0.3, 0.2) for t in (0, 5, 10, 50)]
     lines.append(row(150.5e-6, 0, 0))
-    for index, code in enumerate(lin.CODES[1:], 1):
+    for index, code in enumerate(lin.STATES[1:], 1):
         lines.append(row((140.51 + 10 * index) * 1e-6, index - 0.5, code, 0.7))
         lines.append(row((150.5 + 10 * index) * 1e-6, index, code))
     if garble:
@@ -29,6 +32,12 @@ def sweep_file(folder, cells_on_current, leak=0.0, name="lin.dat", garble=None, 
     with open(path, "w") as stream:
         stream.write("\n".join(lines) + "\n")
     return path
+
+
+def end_of_state(lines, state):
+    """The line number of the end of a state's hold."""
+    return next(n for n, line in enumerate(lines[1:], 1) if float(line.split()[1]) == state and
+                (n + 1 == len(lines) or float(lines[n + 1].split()[1]) != state))
 
 
 def ideal():
@@ -40,7 +49,7 @@ class Known(unittest.TestCase):
         self.dir = tempfile.mkdtemp()
 
     def figures(self, path):
-        return dict((line.split(" = ")[0], float(line.split(" = ")[1])) for line in lin.report("high", path))
+        return dict((line.split(" = ")[0], float(line.split(" = ")[1])) for line in lin.report("high", path)[1])
 
     def test_ideal_is_zero(self):
         fig = self.figures(sweep_file(self.dir, ideal()))
@@ -126,20 +135,37 @@ class MustFail(unittest.TestCase):
         with self.assertRaises(ValueError):
             lin.report("high", path)
 
-    def test_measured_code_disagrees_with_cells(self):
-        # the output current at code 127 is 0.1 LSB off the sum of its cells: the check must refuse it
-        def shift(lines):
-            words = lines[9].split()
-            assert float(words[1]) == 2.0
-            words[2] = f"{float(words[2]) + 0.1 * LSB:.12e}"
-            return lines[:9] + [" ".join(words)] + lines[10:]
-        with self.assertRaises(ValueError):
-            lin.report("high", sweep_file(self.dir, ideal(), garble=shift))
+    def test_check_code_disagrees_with_cells(self):
+        # the output current at check code 128 (state 20) or 127 (state 21) is 0.1 LSB off the sum of its
+        # cells: the check must refuse it
+        for state in (20, 21):
+            def shift(lines):
+                n = end_of_state(lines, state)
+                words = lines[n].split()
+                words[2] = f"{float(words[2]) + 0.1 * LSB:.12e}"
+                return lines[:n] + [" ".join(words)] + lines[n + 1:]
+            with self.assertRaises(ValueError):
+                lin.report("high", sweep_file(self.dir, ideal(), garble=shift))
+
+    def test_leak_in_steps(self):
+        # every cell leaking 0.5 unit to the output when off: each cell's step is 0.5 unit short, so code 15
+        # is 13 units above code 0 and code 16 is 15.5: the major carry reads 2.5 units of step
+        fig = dict((line.split(" = ")[0], float(line.split(" = ")[1]))
+                   for line in lin.report("high", sweep_file(self.dir, ideal(), leak=0.5 * LSB))[1])
+        lsb = (255 - 19 * 0.5) / 255
+        self.assertAlmostEqual(fig["dnl_high_signed_lsb"], 2.5 / lsb - 1, places=6)
+        self.assertEqual(fig["dnl_high_at_code"] % 16, 0)   # every MSB carry steps alike
+        self.assertAlmostEqual(fig["check_high_lsb"], 0, places=9)
+
+    def test_states_are_the_bench_sequence(self):
+        # one cell a state, b0 first, then the check codes
+        self.assertEqual(lin.STATES[:6], (0, 1, 3, 7, 15, 31))
+        self.assertEqual(lin.STATES[19:], (255, 128, 127))
 
     def test_dump_away_from_vcm(self):
         with self.assertRaises(ValueError):
             lin.report("high", sweep_file(self.dir, ideal(), dump=0.762))
-        self.assertIn("fs_high_ua = ", "\n".join(lin.report("high", sweep_file(self.dir, ideal(), dump=0.758))))
+        self.assertIn("fs_high_ua = ", "\n".join(lin.report("high", sweep_file(self.dir, ideal(), dump=0.758))[1]))
 
     def test_full_scale_off_nominal(self):
         # 15 % high fails, 5 % low passes; the high range's cells read as the low range are 4x off
@@ -155,13 +181,27 @@ class MustFail(unittest.TestCase):
         with self.assertRaises(ValueError):
             lin.report("high", sweep_file(self.dir, ideal(), garble=lambda lines: lines[:6] + [lines[5]] + lines[6:]))
         with self.assertRaises(ValueError):
-            lin.report("high", sweep_file(self.dir, ideal(), garble=lambda lines: lines[:-1] + [lines[-1].replace(" 3.0", " 1.0", 1)]))
+            lin.report("high", sweep_file(self.dir, ideal(), garble=lambda lines: lines[:-1] + [lines[-1].replace(" 2.100000000000e+01", " 1.000000000000e+00", 1)]))
 
     def test_start_up_points_are_not_codes(self):
         # the start-up rows hold index 0 with a third of the current: only the end of the hold counts
-        fig = dict((line.split(" = ")[0], float(line.split(" = ")[1])) for line in lin.report("high", sweep_file(self.dir, ideal())))
+        fig = dict((line.split(" = ")[0], float(line.split(" = ")[1])) for line in lin.report("high", sweep_file(self.dir, ideal()))[1])
         self.assertAlmostEqual(fig["fs_high_ua"], 255 * 62.5e-3, places=6)
         self.assertAlmostEqual(fig["check_high_lsb"], 0, places=9)
+
+    def test_worst_of_both_files(self):
+        # dnl_lsb is the worst of both ranges, whichever file holds it
+        small, large = ideal(), ideal()
+        small[0], large[0] = 16.2 * LSB, 16.6 * LSB
+        a = sweep_file(self.dir, small, name="a.dat")
+        b = sweep_file(self.dir, [c / 4 for c in large], name="b.dat")
+        for argv in ([f"high={a}", f"low={b}"], [f"low={b}", f"high={a}"]):
+            out = io.StringIO()
+            with contextlib.redirect_stdout(out):
+                self.assertEqual(lin.main(argv), 0)
+            fig = dict((line.split(" = ")[0], float(line.split(" = ")[1])) for line in out.getvalue().splitlines())
+            self.assertAlmostEqual(fig["dnl_lsb"], fig["dnl_low_lsb"], places=9)
+            self.assertGreater(fig["dnl_low_lsb"], fig["dnl_high_lsb"])
 
     def test_command_line_exits_non_zero(self):
         self.assertNotEqual(lin.main([f"x={os.path.join(self.dir, 'none.dat')}"]), 0)
