@@ -73,14 +73,15 @@ XDUT vdd 0 iref vcm rng q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q
 .control
 set wr_singlescale
 set wr_vecnames
-save v(k) i(vio) v(dump) v(vcm) v(iout) v(xdut.xarr.xc1.x) v(xdut.xarr.xc1.s)
+* node X and S of MSB cell 1 by their names in the drawn array's flat extracted netlist (xc1/x is xc1_x)
+save v(k) i(vio) v(dump) v(vcm) v(iout) v(xdut.xarr.xc1_x) v(xdut.xarr.xc1_s)
 
 * high range, from power-up
 tran 0.5u 270.5u 0 1u uic
 linearize
 let iout_a = i(vio)
-let x1 = v(xdut.xarr.xc1.x)
-let s1 = v(xdut.xarr.xc1.s)
+let x1 = v(xdut.xarr.xc1_x)
+let s1 = v(xdut.xarr.xc1_s)
 wrdata comp_high.dat v(k) iout_a v(dump) v(vcm) v(iout) x1 s1
 
 * low range, from power-up
@@ -88,8 +89,8 @@ alter vrng dc=0
 tran 0.5u 270.5u 0 1u uic
 linearize
 let iout_a = i(vio)
-let x1 = v(xdut.xarr.xc1.x)
-let s1 = v(xdut.xarr.xc1.s)
+let x1 = v(xdut.xarr.xc1_x)
+let s1 = v(xdut.xarr.xc1_s)
 wrdata comp_low.dat v(k) iout_a v(dump) v(vcm) v(iout) x1 s1
 
 * CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)

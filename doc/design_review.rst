@@ -5,9 +5,10 @@ Before any design work the plan (blocks, ports, operating points, budgets) was r
 hand calculation against the kit's figures; nothing was simulated then. Each finding below is a failing
 case of the plan, the fix the plan took, and the bench or run of this project that covers it, with what
 that run showed. A second review of the plan added case R2-1, and a review of the first cut that landed
-added R1 to R8; the rows below hold those that have a run so far. Figures name their run; all are on
-schematics with estimated wire loads (no block is drawn yet). "CI run of 0eb701e" is `.ci/run` in a clean clone
-of that commit; hand runs are `signoff sim` runs of one bench.
+added R1 to R8, and the drawn array added L1; the rows below hold those that have a run so far. Figures name
+their run and say whether the array was its schematic or its extracted layout; the other blocks are always
+schematics with estimated wire loads. "CI run of 0eb701e" is `.ci/run` in a clean clone of that commit; hand
+runs are `signoff sim` runs of one bench.
 
 .. list-table::
    :header-rows: 1
@@ -225,3 +226,15 @@ of that commit; hand runs are `signoff sim` runs of one bench.
      - Rows F10 and F11 quoted F1's result; doc/failures.md numbered 15 and 16 twice.
      - Each row names its own run; the notes are numbered once.
      - This table and doc/failures.md.
+   * - L1
+     - serious
+     - A first cut of the drawn array (not in this repository) read its full scale 5 % low at tt and 19 %
+       low at slow_cold in the low range against the schematic, from DC operating points that needed gmin
+       stepping (doc/failures.md, 33 and 34).
+     - The array is drawn again (layout/dac_array.py) with substrate ties on vss throughout, every dummy
+       terminal on vss, and the schematic's junction areas as drawn; the array bench is a transient from
+       power-up with codes held (benches/array.sp), like the linearity bench.
+     - array bench on the schematic array and on the extracted one, hand runs (doc/failures.md, 44): full
+       scale 15.962 and 3.9982 uA (high, low) on both at tt, 15.826 and 3.9684 uA on both at slow_cold, less
+       than 0.01 % apart. The extracted devices were compared with the schematic's: W, L, fingers and
+       terminals agree, every bulk is vss. The difference did not come back.

@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Resolution of the linearity bench (design review F9): a copy of the project whose MSB cell 1 holds 17
 # units (tests/cases/msb17.patch) must read DNL +1.00 +/- 0.02 LSB at code 16 in the high range at typical.
-# Runs the linearity bench once (about 40 s) in a temporary copy; exits non-zero on any other reading or on
-# any failure to run.
+# Runs the linearity bench once (about 1 min) on the schematics (--schematic: the patch is to the schematic
+# array, which the drawn array's extraction would replace) in a temporary copy; exits non-zero on any other
+# reading or on any failure to run.
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 copy="$(mktemp -d)"
@@ -10,7 +11,7 @@ trap 'rm -rf "$copy"' EXIT
 git -C "$root" ls-files -z | (cd "$root" && xargs -0 cp --parents -t "$copy")
 (cd "$copy" && patch -s -p1 < tests/cases/msb17.patch)
 # signoff sim exits non-zero here, since the copy misses the DNL rows on purpose: the figures decide.
-out="$(cd "$copy" && signoff sim signoff/duidac.toml linearity --corner tt --samples 0 2>&1)" || true
+out="$(cd "$copy" && signoff sim signoff/duidac.toml linearity --corner tt --samples 0 --schematic 2>&1)" || true
 dnl="$(printf '%s\n' "$out" | grep -o 'dnl_high_signed_lsb=[-0-9.e+]*' | head -1 | cut -d= -f2)"
 code="$(printf '%s\n' "$out" | grep -o 'dnl_high_at_code=[0-9.]*' | head -1 | cut -d= -f2)"
 [ -n "$dnl" ] && [ -n "$code" ] || { echo "$out"; echo "resolution: no DNL figure was printed"; exit 1; }

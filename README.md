@@ -107,8 +107,8 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Icar
 under PDK_ROOT, and `signoff`):
 
 - `make sim` runs the whole DAC with its logic at typical (the top bench) and prints its table.
-- `make check` builds the logic's co-simulation, then runs the measurement code's tests beside `signoff run` on
-  every configuration in signoff/, and prints signoff/pending.
+- `make check` builds the logic's co-simulation and the drawn array's GDS (`make layout`), then runs the
+  measurement code's tests beside `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 `signoff` is the project's sign-off command, a tool the project needs (installed on the machine, not in this
 repository). Its last line is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that
@@ -126,20 +126,25 @@ rising clock edge, half a period before the cells take the code registered with 
 
 - `spice/`: one block a file, hand-written SPICE with the reason for each size beside the device: dac_bias,
   dac_array, dac_latch, dac_lvl, dac_reg; duidac_core.sp is the analog top (included by the benches).
+- `layout/dac_array.py`: the array drawn from the kit's PCells in common centroid with a ring of dummies
+  (`make layout` writes build/layout/dac_array.gds); layout/plot_layout.py draws doc/plots/dac_array_layout.png
+  (`make layout-png`). doc/layout.md explains the placement. Every bench simulates the array's extracted
+  netlist (capacitance only).
 - `rtl/duidac_logic.sv`: input register, reset, range retiming, thermometer decoder.
 - `benches/`: plain ngspice decks, one a bench. The top and supply benches are two decks each (top_high.sp and
   top_low.sp, supply_a.sp and supply_b.sp) with the set-up they share in whole_dac.inc; benches/halves.sh runs
-  a bench's two halves side by side. `benches/cosim/`: the logic's co-simulation (d_cosim with Icarus) and the
+  a bench's two halves side by side. The linearity bench and the array bench (the drawn array alone, fed by
+  the IP's bias, level stages and regulator) share their static code states in static_codes.inc. `benches/cosim/`: the logic's co-simulation (d_cosim with Icarus) and the
   code sequences.
 - `tools/`: measurement code (INL and DNL, main-function error, settling, per-code supply average, phase margin,
   supply rejection)
   with its tests (`make test`).
-- `signoff/`: duidac.toml (kind models), the locked duidac.limits.toml, the locked dac_array.limits.toml (for the
-  drawn array's own configuration, which comes with the layout), and pending.
+- `signoff/`: duidac.toml (kind models), the locked duidac.limits.toml, dac_array.toml (kind analog: DRC, LVS,
+  extraction and the array bench on the drawn array) with the locked dac_array.limits.toml, and pending.
 - `crossings/duidac.toml`: the block benches at the six corner crossings (`make crossings`, outside CI).
 - `make psrr`: supply rejection at the three corners (benches/psrr.sp, tools/psrr.py; outside CI, since no row
   of the specification holds it; design review R5).
 - `make ratio-mismatch`: the range ratio and both full scales over 30 mismatch samples at typical (outside CI;
   design review R3).
-- `doc/`: design_review.rst (the review's findings and the runs that cover them), failures.md, supply_full.md,
-  crossings.md.
+- `doc/`: design_review.rst (the review's findings and the runs that cover them), failures.md, layout.md,
+  supply_full.md, crossings.md.

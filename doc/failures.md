@@ -1,7 +1,7 @@
 # Design failures met while building duidac
 
 Each entry: what failed, its cause, its fix. Figures come from hand runs of single blocks or from
-`signoff sim` runs of one bench at one corner, on schematics (nothing is drawn yet), as each entry says.
+`signoff sim` runs of one bench at one corner, on schematics or on the extracted array, as each entry says.
 
 ## Array unit (dac_array)
 
@@ -279,3 +279,36 @@ met there (hand runs, schematic unless named):
     every corner and sample again; it was stopped. This was first read as a cost of every CI run, but in the
     whole CI run of de0f543 the faults check took 49 s and ran the patched copy only, so it does not add to
     CI's time.
+
+## Drawn array (layout/dac_array.py)
+
+38. **LVS refused the schematic's estimated wire loads** ("the schematic holds ideal elements"): the kit's
+    cparasitic instances in spice/dac_array.sp have no drawn counterpart. Fix: they left the schematic; the
+    extracted netlist carries the array's own wiring capacitance (vbn 3.6 pF, 2.8 pF of it to vss, against
+    the 80 fF estimate; an MSB cell's node S about 0.28 pF against 6 fF; iout 46 fF and idump 43 fF against
+    60 fF; vbc 78 fF against 40 fF).
+39. **The first DRC run found one M2.d and 70 V1.c1 errors.** The Metal2 bar of the two-finger b3 cascode
+    was 0.29 by 0.3 um, under the minimum area, and the Via1 at the ends of the switches' source bars stood
+    out of the 0.16 um Metal1. Fix: that bar is at least 0.6 um long, and the bars reach 0.2 um past the end
+    strips.
+40. **Some cells' Metal4 lines, spaced evenly along the cascode row, landed on unit drain stubs.** Fix: such a
+    line moves 1.2 um; the script asserts that every line clears the stubs.
+41. **The schematic's junction areas were not those drawn.** It gave the unit's inner strips as shared
+    diffusion (0.38 um2, 2.38 um); the layout draws each of the four devices as its own diffusion, stacked in
+    y, so every drain and source is a 0.34 by 2 um strip. Fix: ad = as = 0.68p and pd = ps = 4.68u on every
+    unit device of the schematic, as the extraction reads them. The cascodes and switches keep the kit's
+    computed areas in the schematic; the extraction gives the drawn ones.
+42. **The linearity bench read each cell's current by device name** (@n.xdut.xarr.xc1.xmp...[ids]), which
+    the extracted netlist renumbers. Fix: the bench (benches/static_codes.inc, shared with the array bench)
+    turns the cells on one at a time (b0, b1, b2, b3, then t1 to t15) and takes each cell's current as the
+    output step; codes 128 and 127 are measured at the end as checks. On the schematic at tt (hand runs) it
+    read DNL 0.0069 and 0.0054 LSB (high, low) with the check codes within 0.0026 LSB, in 59 s against 36 s.
+43. **The compliance bench's probe v(xdut.xarr.xc1.x) found no vector** with the extracted array: its
+    netlist is flat, and the array's inner nets keep the schematic's names joined by underscores. Fix: the
+    bench probes xdut.xarr.xc1_x and xdut.xarr.xc1_s.
+44. **The first cut's full-scale difference (item 34) did not come back.** The array bench (a transient from
+    power-up, benches/array.sp) on the schematic array and on the extracted one, hand runs: 15.962 and
+    3.9982 uA (high, low) on both at tt, 15.826 and 3.9684 uA on both at slow_cold, less than 0.01 % apart.
+    The extracted devices agree with the schematic in W, L, fingers and terminals, and every bulk is vss.
+    The first cut read its figures from DC operating points that needed gmin stepping (item 33); whether
+    that or its drawing caused the difference was not established, since it is not in this repository.
