@@ -47,9 +47,15 @@ test:
 	bash tests/resolution.sh
 	$(PYTHON) tools/run_tests.py
 
+# The configurations run side by side (the drawn array's checks would otherwise hold up the whole DAC's
+# benches); each one's output is printed whole once all are done.
 signoff: cosim layout
 	@echo "signoff/pending (what is not met or not built yet):"; grep -vE '^\s*(#|$$)' signoff/pending || true
-	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; exit $$status
+	@mkdir -p build
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "signoff: $$c started"; rm -f build/signoff-$$n.rc; \
+	  ( $(SIGNOFF) run $$c > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc ) & done; wait; \
+	status=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); cat build/signoff-$$n.log; \
+	  [ "$$(cat build/signoff-$$n.rc 2>/dev/null)" = 0 ] || status=1; done; exit $$status
 
 # The tests (one of them a linearity run) go beside the sign-off run rather than before it: their log is
 # printed after the verdict, and either failing fails check.

@@ -19,9 +19,9 @@
 * tools/settling.py takes, for each major-carry step, the time from the switching (falling) clock edge at
 * the clk pin's mid-swing until the load current stays within 0.5 LSB of its value 20 ns before the
 * code next changes, and prints the worst as t_settle_us.
-* trtol stays at ngspice's value for a circuit with XSPICE devices (1): xtrtol=7 stopped this deck with
-* "timestep too small" at a falling clock edge (ss, 1.08 V, 85 C), and xtrtol=3 stopped the top bench
-* the same way at slow_cold (doc/failures.md).
+* xtrtol=7 raises trtol from the 1 that ngspice sets for a circuit with XSPICE devices, for 59 % of the
+* time points: with it this deck ran through at the three corners and the six crossings with the same
+* figures, and without it the extracted array stopped it at ss, 1.08 V, -20 C, bcs (doc/failures.md, 45).
 * klu: with ngspice's default sparse solver a fast_hot run of the settle bench spent 141 of its 246 CPU
 * seconds factoring the matrix (23 ms an iteration against 1.2 ms at tt); KLU took 3 s for the same run,
 * with the same figures.
@@ -62,6 +62,7 @@ XDUT vdd 0 iref vcm rngq clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t1
 
 .option method=gear reltol=1e-4 klu
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(clk) i(vrl)

@@ -12,7 +12,9 @@
 * The output is read as the current in the 1 kOhm load (Vrl in series). The range is low from reset
 * until the first clock edge (F1); the latches hold every cell on the dump side until the first falling
 * edge (F10). startup_nodes.dat keeps the pin current, vbn and vdrvh for inspection; no tool reads it.
-* trtol stays at ngspice's value for XSPICE circuits, and KLU factors the matrix (doc/failures.md, 25).
+* xtrtol=7 raises trtol from the 1 that ngspice sets for XSPICE circuits, for 62 % of the time points: with
+* it this deck ran through at the three corners and the six crossings with the same figures (doc/failures.md,
+* 45). KLU factors the matrix.
 
 .include ../spice/duidac_core.sp
 .include cosim/logic_drive.inc
@@ -49,6 +51,7 @@ XDUT vdd 0 iref vcm rngq clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t1
 
 .option method=gear reltol=1e-4 klu
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(vsup) v(clk) i(vrl) v(xdut.dump) v(vcm) v(rst_n) i(vio) v(xdut.xan.vbn) v(xdut.xan.vdrvh)

@@ -184,6 +184,11 @@ runs are `signoff sim` runs of one bench.
        edges (commit de0f543, hand runs at ss, 1.08 V, 85 C): top fn_err_lsb 0.095237, settle
        t_settle_us 0.0235, startup t_ready_us 87.086; the crossings run of 5014204 (1 ns edges) runs the
        settle bench at all six crossings (0.0085 to 0.0235 us).
+       xtrtol=7 again (doc/failures.md, 45; schematics of fd6a67e, the three corners and six crossings):
+       the settle and startup benches run through everywhere with the same figures (t_settle_us within
+       0.0034 us, t_ready_us within 0.011 us), and now run with it; the top bench runs through at five of
+       the nine and stops within 4 ns of a rising clock edge at ss_hv_cold, ff_lv_cold, ss_lv_cold_bcs and
+       ff_hv_hot_wcs, so the top and supply benches keep ngspice's trtol. Still open.
    * - R7
      - minor
      - A CI run took about 41 minutes on 8 cores: the top bench 21 to 31 CPU-minutes a corner, and

@@ -312,3 +312,32 @@ met there (hand runs, schematic unless named):
     The extracted devices agree with the schematic in W, L, fingers and terminals, and every bulk is vss.
     The first cut read its figures from DC operating points that needed gmin stepping (item 33); whether
     that or its drawing caused the difference was not established, since it is not in this repository.
+
+## Clocked benches at xtrtol=7, again
+
+45. **The top bench still stops at four of the six crossings with `set xtrtol=7`.** A review run on fd6a67e
+    had seen the top bench's high half at slow_cold run to its end with it (5,536 time points against
+    10,508). Runs on the schematics of fd6a67e (before the array was drawn), `signoff sim` one bench at one
+    corner, the six crossings from crossings/duidac.toml with the top bench added in a scratch copy:
+    - top, xtrtol=7: through at tt, slow_cold, fast_hot, ss_lv_hot and ff_lv_hot, fn_err_lsb within
+      0.0009 LSB of the runs without it (0.024294, 0.016799, 0.073261, 0.094585, 0.072705) and
+      range_settle_us within 0.2 us, at about 52 % of the time points. It stopped with "timestep too
+      small ... cause unrecorded" within 4 ns of a rising clock edge at ss_hv_cold (both halves, 97.0 and
+      215.0 us), ff_lv_cold (high half, 109.0 us), ss_lv_cold_bcs (high half, 114.0 us) and ff_hv_hot_wcs
+      (low half, 188.0 us). Without xtrtol the top bench at ff_lv_cold and ss_lv_hot ran through (0.007816
+      and 0.095237 LSB).
+    - settle, xtrtol=7: through at the three corners and the six crossings, t_settle_us 0.0107 to 0.0239
+      against 0.0085 to 0.0235 without it, at 59 % of the time points.
+    - startup, xtrtol=7: through at all nine, t_ready_us within 0.011 us of the runs without it (56.240 to
+      87.204 us), reset_to_zero_us about 1.5 ns shorter, at 62 % of the time points.
+    - supply, xtrtol=7: through at tt, idd_max_ua 12.364 against 12.346, run at tt only.
+    Cause of the stops: not found (design review R4). Fix: the settle and startup benches run with
+    xtrtol=7, since every run of theirs went through with the same figures; the top and supply benches
+    keep ngspice's own trtol, since the top bench stops and the supply bench, the same whole DAC clocked
+    the same way, was not run at the crossings.
+46. **With the extracted array, the settle bench at ngspice's own trtol stopped at ss, 1.08 V, -20 C, bcs**
+    ("timestep too small ... cause unrecorded" at 89.004 us, 4 ns after a rising clock edge; `make crossings`
+    on 0a2e525). With xtrtol=7 the same case ran through (0.0126 us), and so did the settle bench at the other
+    five crossings, within 0.0008 us of the runs without it (0.0123 to 0.0200 us against 0.0115 to 0.0198).
+    This is the stop of design review R4 again, now without xtrtol. Fix: the settle and startup benches run
+    with xtrtol=7 (item 45); doc/crossings.md gives the runs with it.
