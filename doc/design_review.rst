@@ -202,8 +202,11 @@ runs are `signoff sim` runs of one bench.
      - CI run of de0f543 (clean clone): 18.6 minutes on 8 cores, 135 CPU-minutes, SIGNOFF OPEN; the time
        of each bench is in the README. The run before (900528e) took 31.2 minutes; unchanged benches ran
        about 40 % faster in the later run too, so part of the gain is the machine's. CI run of 7dac3dd:
-       16.0 minutes, 118 CPU-minutes. Met for the schematics; the extracted array's benches are not in CI
-       yet.
+       16.0 minutes, 118 CPU-minutes. With the drawn array's extracted netlist in every bench, the linearity
+       bench stepping 21 code states a range, the array's own configuration run beside the whole DAC's, and
+       the settle and startup benches at xtrtol=7 (R4): CI run of 6ad5560 (clean clone, nothing else running),
+       27.2 minutes on 8 cores, 200 CPU-minutes, SIGNOFF PASS (dac_array) and OPEN (duidac); the CI run of
+       0a2e525 took 37.0 minutes with other runs sharing the machine. Met.
    * - R5
      - serious
      - Supply rejection: Cr from vdd to r lets r follow the supply above the replica loop's crossover;
@@ -242,4 +245,5 @@ runs are `signoff sim` runs of one bench.
      - array bench on the schematic array and on the extracted one, hand runs (doc/failures.md, 44): full
        scale 15.962 and 3.9982 uA (high, low) on both at tt, 15.826 and 3.9684 uA on both at slow_cold, less
        than 0.01 % apart. The extracted devices were compared with the schematic's: W, L, fingers and
-       terminals agree, every bulk is vss. The difference did not come back.
+       terminals agree, every bulk is vss. The difference did not come back. CI run of 6ad5560: dnl_array 0.0069 to 0.0117
+       LSB at the three corners; the whole DAC's fs_ratio 3.9793 to 3.9924, as on the schematic.

@@ -27,24 +27,23 @@ a dump node that a regulator holds at the TIA's common-mode voltage.
 
 <!-- results: begin -->
 
-From `signoff run signoff/duidac.toml` (verdict: OPEN), schematics with estimated
-wire loads; 'Where' names the corner (and mismatch sample) of the worst value.
+From `signoff run signoff/duidac.toml` (verdict: OPEN), with the array extracted from its layout and the other blocks as schematics with estimated wire loads; 'Where' names the corner (and mismatch sample) of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.023699 | LSB | tt | 0.023699 | 0.023699 | met on the schematic |
-| Main function at every corner: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.073338 | LSB | fast_hot | 0.015907 | 0.073338 | met on the schematic |
-| \|DNL\|, low range (4 uA), extracted array | at most 0.5 | 0.006606 | LSB | slow_cold | 0.004969 | 0.006606 | met on the schematic |
-| \|DNL\|, high range (16 uA), extracted array | at most 0.5 | 0.011651 | LSB | fast_hot | 0.006188 | 0.011651 | met on the schematic |
-| \|INL\|, low range, every sample of a fixed-seed 30-sample mismatch run, slow corner, 1.08 V, -20 C | at most 1 | 0.26274 | LSB | slow_cold sample 29 | 0.10262 | 0.26274 | met on the schematic |
-| \|INL\| at most 0.5 LSB over the same 30-sample run (stretch) | at most 0.5 | 0.26274 | LSB | slow_cold sample 29 | 0.10262 | 0.26274 | met on the schematic (stretch) |
-| Full-scale change as output and dump node move from 0.65 to 0.9 V, low range | at most 0.5 | 0.026498 | LSB | fast_hot | 0.018604 | 0.026498 | met on the schematic |
-| Full-scale change as output and dump node move from 0.65 to 0.9 V, high range | at most 0.5 | 0.058206 | LSB | fast_hot | 0.015093 | 0.058206 | met on the schematic |
+| Main function at typical: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.033005 | LSB | tt | 0.033005 | 0.033005 | met on the schematic |
+| Main function at every corner: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.081382 | LSB | fast_hot | 0.018197 | 0.081382 | met on the schematic |
+| \|DNL\|, low range (4 uA), extracted array | at most 0.5 | 0.007025 | LSB | slow_cold | 0.005322 | 0.007025 | met on the schematic |
+| \|DNL\|, high range (16 uA), extracted array | at most 0.5 | 0.011661 | LSB | fast_hot | 0.006393 | 0.011661 | met on the schematic |
+| \|INL\|, low range, every sample of a fixed-seed 30-sample mismatch run, slow corner, 1.08 V, -20 C | at most 1 | 0.27981 | LSB | slow_cold sample 6 | 0.11891 | 0.27981 | met on the schematic |
+| \|INL\| at most 0.5 LSB over the same 30-sample run (stretch) | at most 0.5 | 0.27981 | LSB | slow_cold sample 6 | 0.11891 | 0.27981 | met on the schematic (stretch) |
+| Full-scale change as output and dump node move from 0.65 to 0.9 V, low range | at most 0.5 | 0.023832 | LSB | fast_hot | 0.017579 | 0.023832 | met on the schematic |
+| Full-scale change as output and dump node move from 0.65 to 0.9 V, high range | at most 0.5 | 0.057955 | LSB | fast_hot | 0.016336 | 0.057955 | met on the schematic |
 | Full-scale ratio of the high range to the low range, output at 0.75 V | at least 3.96, at most 4.04 | 3.9793 |  | fast_hot | 3.9793 | 3.9924 | met on the schematic |
-| Major-carry step (127 to 128 and back), high range, into 1 kOhm and 5 pF held at 0.75 V: time from the switching clock edge to within 0.5 LSB, extracted array | at most 1 | 0.0207 | us | slow_cold | 0.0098 | 0.0207 | met on the schematic |
-| Supply current less the current steered to the output or the dump node, worst code, high range | at most 40 | 12.346 | uA | tt | 12.346 | 12.346 | met on the schematic |
-| Worst phase margin of every feedback loop of the IP (the dump-node regulator, the bias replica loop and any other), at codes 0 and 255, both ranges, vcm 0.65 and 0.9 V | at least 45 | 61.79 | deg | fast_hot | 61.79 | 68.69 | met on the schematic |
-| From the end of a 10 us supply ramp, with the reference present and the logic in reset, to the output within 0.5 LSB of its final current and the dump node within 10 mV of vcm; worst of codes 0 and 255 and of a clock that starts late | at most 100 | 81.387 | us | fast_hot | 62.445 | 81.387 | met on the schematic |
+| Major-carry step (127 to 128 and back), high range, into 1 kOhm and 5 pF held at 0.75 V: time from the switching clock edge to within 0.5 LSB, extracted array | at most 1 | 0.0253 | us | fast_hot | 0.0123 | 0.0253 | met on the schematic |
+| Supply current less the current steered to the output or the dump node, worst code, high range | at most 40 | 12.329 | uA | tt | 12.329 | 12.329 | met on the schematic |
+| Worst phase margin of every feedback loop of the IP (the dump-node regulator, the bias replica loop and any other), at codes 0 and 255, both ranges, vcm 0.65 and 0.9 V | at least 45 | 61.95 | deg | fast_hot | 61.95 | 68.49 | met on the schematic |
+| From the end of a 10 us supply ramp, with the reference present and the logic in reset, to the output within 0.5 LSB of its final current and the dump node within 10 mV of vcm; worst of codes 0 and 255 and of a clock that starts late | at most 100 | 82.139 | us | fast_hot | 63.092 | 82.139 | met on the schematic |
 | \|Model full-scale current minus transistors'\|, low range, as a share of the transistors' | at most 1 |  | % |  |  |  | not measured |
 | \|Model full-scale current minus transistors'\|, high range, as a share of the transistors' | at most 1 |  | % |  |  |  | not measured |
 | Failures of the self-checking logic bench and of the reset test that fails on any unknown output | at most 0 |  |  |  |  |  | not measured |
@@ -52,52 +51,69 @@ wire loads; 'Where' names the corner (and mismatch sample) of the worst value.
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
+From `signoff run signoff/dac_array.toml` (verdict: PASS): DRC, LVS and extraction of the drawn array, and its own row on the extracted array alone.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| \|DNL\| of the extracted array alone, worst of both ranges' unit currents, every corner | at most 0.5 | 0.011661 | LSB | fast_hot | 0.006933 | 0.011661 | met |
+
 <!-- results: end -->
 
 Rows not met yet, and parts not built yet, stand in `signoff/pending` with their reasons; CI prints that list.
-Every row that has a bench is met at all its corners. Pending are the model, the logic bench, the flow, the
-drawn array and its extracted rows, three of the four planted faults, and the datasheet. The 256-code supply
-sweep, kept out of CI for its run time, is recorded in doc/supply_full.md.
+Every row that has a bench is met at all its corners. Pending are the model, the logic bench, the flow, two of
+the four planted faults (the model's and the logic's), and the datasheet. The 256-code supply sweep, kept out
+of CI for its run time, is recorded in doc/supply_full.md.
 
-Mismatch, from the inl row's 30 fixed-seed samples at slow_cold in the CI run of 0eb701e (schematic): every sample
-gives a figure. The worst |INL| is 0.263 LSB and the worst |DNL| 0.197 LSB in the low range, 0.187 and 0.144 LSB
-in the high range. Over those samples the high range's full scale spreads with a sigma of 3.97 %, and the ratio
-of the two full scales lies between 3.942 and 4.033 (sigma 0.53 %). The range_ratio row is judged at the three
-corners without mismatch.
+Every bench simulates the drawn array as its extracted netlist (capacitance only). signoff's Status column
+says "on the schematic" whenever any block of the run is a schematic, as the bias, level stages, latches and
+regulator are; the run's notes list those blocks, and the array is not among them. The array's own
+configuration (signoff/dac_array.toml) passes DRC with zero errors and LVS (1,081 devices; the 272 dummy
+devices are dropped as shorted), and its planted fault (a unit of b3 wired to MSB cell 1, in the layout
+script) fails LVS. doc/layout.md describes the placement.
 
-At typical, `make ratio-mismatch` (30 fixed-seed samples of the compliance bench, commit 2889601, schematic)
-reads the full scale's sigma as 3.47 % in the high range and 3.51 % in the low range, and the range ratio
-between 3.951 and 4.036 (sigma 0.49 %): one sample of the 30 lies outside 4 within 1 % (design review R3,
-open).
+Mismatch, from the inl row's 30 fixed-seed samples at slow_cold in the CI run of 6ad5560 (extracted array):
+every sample gives a figure. The worst |INL| is 0.280 LSB and the worst |DNL| 0.249 LSB in the low range,
+0.220 and 0.177 LSB in the high range. Over those samples the high range's full scale spreads with a sigma of
+3.97 %, and the ratio of the two full scales lies between 3.940 and 4.033 (sigma 0.53 %). The range_ratio row
+is judged at the three corners without mismatch.
 
-The figures above are from a CI run (`.ci/run` in a clean clone of commit 7dac3dd), which took 16.0 minutes
-on this machine's 8 cores (118 CPU-minutes of user time). It ended SIGNOFF OPEN with every row that has a
-bench met, the planted fault caught and the 134 measurement tests passed. The CI run of de0f543, with the same
-benches in the sign-off run, read the same figures in 18.6 minutes.
+At typical, `make ratio-mismatch` (30 fixed-seed samples of the compliance bench, commit 2889601, schematic
+array before it was drawn) reads the full scale's sigma as 3.47 % in the high range and 3.51 % in the low
+range, and the range ratio between 3.951 and 4.036 (sigma 0.49 %): one sample of the 30 lies outside 4
+within 1 % (design review R3, open).
 
-Time of each bench's runs in that CI run, as ngspice's `rusage time` line that ends each deck reports it
-("Total analysis time"; `python3 tools/bench_times.py build/signoff/duidac/spec README.md` writes the table).
-The runs shared the machine's 8 cores, one ngspice thread each, so ngspice's figure includes time spent
-waiting for a core: read it as the share of the run, not as pure CPU time. The top and supply benches run as
-two halves side by side (benches/halves.sh), and a run's time is the sum of both. The CI run of commit
-900528e took 31.2 minutes. 1 ns clock edges took about 14 % off the clocked benches, and straight gmin
-stepping 15 % off the loop bench (hand runs, doc/failures.md, 36), but the benches that did not change
-(compliance, linearity) also took 40 to 45 % less time in the later runs, so most of the
-difference is the machine's speed on the day, not the decks. The table gives the run of 7dac3dd. The 256-code
-supply sweep (`make supply-full`, not in CI, 5 ns clock edges) took about 73 CPU-minutes (doc/supply_full.md).
+The figures above are from a CI run (`.ci/run` in a clean clone of commit 6ad5560), which took 27.2 minutes
+on this machine's 8 cores (200 CPU-minutes of user time), with nothing else running. It ended SIGNOFF PASS
+for dac_array and SIGNOFF OPEN for duidac, with every row that has a bench met, both planted faults caught and
+the 137 measurement tests passed. The CI run before it (0a2e525, the first with the extracted array) took 37.0
+minutes and 205 CPU-minutes while other runs shared the machine; the last run on the schematic array (7dac3dd)
+took 16.0 minutes and 118 CPU-minutes.
+
+Time of each bench's runs in the CI run of 6ad5560, as ngspice's `rusage time` line that ends each deck
+reports it ("Total analysis time"; `python3 tools/bench_times.py build/signoff/duidac/spec README.md` writes
+the table). The runs shared the machine's 8 cores, one ngspice thread each, so ngspice's figure includes time
+spent waiting for a core: read it as the share of the run, not as pure CPU time. The top and supply benches
+run as two halves side by side (benches/halves.sh), and a run's time is the sum of both. The extracted array
+costs the benches about 50 % more analysis time than the schematic did (the array bench at tt, hand runs:
+85 s against 54 s). The linearity bench now steps through 21 code states a range, against 3
+before, to read each cell from the output. The settle and startup benches run with xtrtol=7 (59 % and 62 %
+of the time points); the top and supply benches keep ngspice's own trtol, since with xtrtol=7 the top bench
+stopped at four of the six crossings (doc/failures.md, 45). The array bench of signoff/dac_array.toml took
+2.0 to 2.7 minutes a corner in the same run. The 256-code supply sweep (`make supply-full`, not in CI, 5 ns
+clock edges, schematic array) took about 73 CPU-minutes (doc/supply_full.md).
 
 <!-- times: begin -->
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| compliance | 3 | fast_hot 0.8; slow_cold 0.8; tt 0.7 | 2.3 |
-| linearity | 33 | fast_hot 0.5; slow_cold 0.7; tt 0.6; 30 samples 0.4 to 0.7 | 19.7 |
-| loop | 3 | fast_hot 4.4; slow_cold 4.7; tt 4.4 | 13.6 |
-| settle | 3 | fast_hot 2.9; slow_cold 3.0; tt 2.7 | 8.5 |
-| startup | 3 | fast_hot 3.4; slow_cold 4.5; tt 4.6 | 12.6 |
-| supply | 1 | tt 15.5 | 15.5 |
-| top | 3 | fast_hot 28.5; slow_cold 29.7; tt 28.8 | 87.0 |
-| all | 49 | | 159.1 |
+| compliance | 3 | fast_hot 1.1; slow_cold 1.2; tt 1.3 | 3.6 |
+| linearity | 33 | fast_hot 2.2; slow_cold 2.6; tt 2.4; 30 samples 1.9 to 2.6 | 70.4 |
+| loop | 3 | fast_hot 6.4; slow_cold 6.7; tt 9.7 | 22.8 |
+| settle | 3 | fast_hot 2.3; slow_cold 2.4; tt 2.1 | 6.8 |
+| startup | 3 | fast_hot 3.5; slow_cold 3.6; tt 4.3 | 11.4 |
+| supply | 1 | tt 18.4 | 18.4 |
+| top | 3 | fast_hot 41.1; slow_cold 43.2; tt 42.1 | 126.4 |
+| all | 49 | | 259.8 |
 
 <!-- times: end -->
 
@@ -117,9 +133,10 @@ failed stands on the pending list.
 ## Reset and range changes
 
 rst_n is asynchronous: every cell goes to the dump side at once, and the output is within 0.5 LSB of code 0
-0.036 to 0.039 us after rst_n falls (reset_to_zero_us, startup bench, CI run of de0f543, schematic). After release the DAC is at code 0 in the
-low range. A range change, after reset or at any clock edge, moves the bias's gate line: allow the 67 to
-81 us of range_settle_us (top bench, same run) before you rely on codes in the new range. rngq changes the bias at the
+0.034 to 0.036 us after rst_n falls (reset_to_zero_us, startup bench, CI run of 6ad5560, extracted array).
+After release the DAC is at code 0 in the low range. A range change, after reset or at any clock edge, moves
+the bias's gate line: allow the 69 to 82 us of range_settle_us (top bench, same run) before you rely on codes
+in the new range. rngq changes the bias at the
 rising clock edge, half a period before the cells take the code registered with it.
 
 ## Files

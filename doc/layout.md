@@ -86,4 +86,16 @@ in the schematic too. The schematic's cascodes and switches give no ad/as/pd/ps;
 them (a 16u cascode 7.3 um2 in all).
 
 The planted fault tests/faults/array_unit_miswired.patch (one unit of b3 wired to cell 1's track)
-keeps DRC clean and fails LVS.
+keeps DRC clean and fails LVS; it is the [[fault]] of signoff/dac_array.toml.
+
+In the CI run of 6ad5560 the whole configuration ends SIGNOFF PASS. Its array bench (benches/array.sp, the
+extracted array fed by the IP's own bias, level stages and regulator) reads:
+
+| corner | dnl_lsb | full scale, high range (uA) | full scale, low range (uA) |
+|---|---|---|---|
+| tt | 0.0069 | 15.962 | 3.9982 |
+| slow_cold | 0.0070 | 15.826 | 3.9684 |
+| fast_hot | 0.0117 | 16.005 | 4.0221 |
+
+The same bench on the schematic array (`signoff sim signoff/dac_array.toml array --schematic`, hand runs)
+reads the same full scales to five digits at tt and slow_cold (doc/failures.md, 44).
