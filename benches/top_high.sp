@@ -9,8 +9,8 @@
 Vck1 ck1 0 PULSE(0 {vdd} 2u 1n 1n 499n 1u 1)
 Vck2 cks ck1 PULSE(0 {vdd} 80u 1n 1n 499n 1u 35)
 
-* trtol stays at ngspice's value for XSPICE circuits: from xtrtol=3 up this deck stopped at slow_cold
-* with "timestep too small" at a falling clock edge
+* trtol stays at ngspice's value for XSPICE circuits: with xtrtol=7 the top bench stopped with "timestep
+* too small" at a rising clock edge at four of the six corner crossings (doc/failures.md, 45)
 .control
 set wr_singlescale
 set wr_vecnames

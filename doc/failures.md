@@ -223,10 +223,10 @@ met there (hand runs, schematic unless named):
     cell-sum check; one DC sweep a range failed at its first point at every corner and fell back to a
     transient operating point, which the check refused. A transient over the states at reltol 1e-6 ran
     13 CPU-minutes without finishing a range; KLU made the operating points slower (4 min against 26 s).
-    Open: the dnl_array row has no figure yet. DRC, LVS (1,081 devices) and extraction pass, and LVS
-    catches the planted layout fault.
+    DRC, LVS (1,081 devices) and extraction passed, and LVS caught the planted layout fault. Closed on the
+    array drawn anew: its bench is a transient at reltol 1e-5, about 2 minutes a corner (item 44).
 34. **The drawn array reads its full scale low against the bench's replica:** 5 % at tt and 19 % at
-    slow_cold in the low range. Cause not found yet.
+    slow_cold in the low range. Cause not found; the array drawn anew does not show it (item 44).
 
 ## Planted fault
 
