@@ -5,8 +5,8 @@
 * voltage, temperature and process, and the binary/unary boundary is set by random mismatch alone
 * ("Distributed MOS transistor technique with the facility of dynamic element matching in binary
 * digital-to-analog converters", sections 2.1 to 2.3). Cells 1..15 are the thermometer MSB cells of
-* 16 units; cells 16..19 are b3..b0 of 8, 4, 2 and 1 units. 255 units steer, one spare unit loads
-* the gate line as a drawn one will (its drain is tied off).
+* 16 units; cells 16..19 are b3..b0 of 8, 4, 2 and 1 units. 255 units steer; one spare unit loads
+* the gate line as in the drawn array, next to its centre (its drain is tied off).
 *
 * Each cell: its units' drains join at S (about 0.15 to 0.2 V, set by vbc through the cascode); one
 * cascode (W = 1 um per unit, L = 1 um) from S to X; one switch pair (W = 0.5 um per unit, L = 1 um)
