@@ -3,12 +3,14 @@
 #   make sim     the whole DAC with its logic at typical (top bench), printing its table
 #   make check   builds everything, then the measurement code's tests beside the sign-off on every configuration
 #   make test    the measurement code's tests alone
+#   make logic   the logic's self-checking bench and reset test in Icarus (build/logic)
 #   make cosim   the logic's co-simulation builds (build/cosim/*.vvp)
 #   make layout  the drawn unit-cell array (build/layout/dac_array.gds, from layout/dac_array.py)
 #   make supply-full   the supply bench over all 256 codes at typical (about 73 CPU-minutes; outside CI)
 #   make crossings     the block benches at the six corner crossings (outside CI), into doc/crossings.md
 #   make psrr          supply rejection at the three corners (outside CI: no row of the specification)
 #   make ratio-mismatch  the range ratio and full scales over 30 mismatch samples at typical (outside CI)
+#   make model-records   INL and DNL of all 256 codes in both ranges over 30 mismatch samples, by the model (outside CI)
 #
 # signoff is the project's sign-off command (installed on the machine); only its verdict SIGNOFF PASS is signed off.
 
@@ -24,7 +26,7 @@ KLAYOUT     ?= klayout
 PDK_ROOT    ?= /opt/pdk
 LAYOUT_GDS  := build/layout/dac_array.gds
 
-.PHONY: all sim check test signoff layout supply-full crossings psrr ratio-mismatch clean
+.PHONY: all sim check test logic signoff layout supply-full crossings psrr ratio-mismatch model-records clean
 all: cosim layout
 
 layout: $(LAYOUT_GDS)
@@ -46,6 +48,9 @@ sim: cosim
 test:
 	bash tests/resolution.sh
 	$(PYTHON) tools/run_tests.py
+
+logic:
+	sh benches/logic.sh
 
 # The configurations run side by side (the drawn array's checks would otherwise hold up the whole DAC's
 # benches); each one's output is printed whole once all are done.
@@ -95,6 +100,25 @@ ratio-mismatch:
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/duidac.toml compliance --corner tt --samples 30 --out build/ratio > build/ratio.log 2>&1
 	$(PYTHON) tools/sample_stats.py build/ratio/spec compliance fs_ratio lsb_high_na lsb_low_na
+
+# Records too long for CI, by the model: each mismatch sample's cells from the linearity bench at
+# RECORDS_CORNER (30 fixed-seed samples, or the folders of an earlier run given as RECORDS_RUN), then all
+# 256 codes in both ranges through the model in Icarus, and the spread of INL and DNL.
+RECORDS_CORNER ?= slow_cold
+RECORDS_DIR    := build/records
+RECORDS_RUN    ?= $(RECORDS_DIR)/linearity/spec/linearity
+model-records:
+	@mkdir -p $(RECORDS_DIR)
+	@if [ "$(RECORDS_RUN)" = "$(RECORDS_DIR)/linearity/spec/linearity" ]; then \
+	  echo "model-records: linearity bench, 30 samples at $(RECORDS_CORNER)"; \
+	  $(SIGNOFF) sim signoff/duidac.toml linearity --corner $(RECORDS_CORNER) --samples 30 \
+	    --out $(RECORDS_DIR)/linearity > $(RECORDS_DIR)/linearity.log 2>&1 || exit 1; fi
+	$(IVERILOG) -g2012 -Wall -o $(RECORDS_DIR)/codes.vvp tb/duidac_model_codes_tb.sv rtl/duidac_model.sv rtl/duidac_logic.sv
+	@set -e; for n in $$(seq 1 30); do run=$(RECORDS_RUN)/$(RECORDS_CORNER)_sample_$$n; \
+	  $(PYTHON) tools/model_params.py high=$$run/lin_high.dat low=$$run/lin_low.dat > $(RECORDS_DIR)/params_$$n.txt; \
+	  $(VVP) -n $(RECORDS_DIR)/codes.vvp +duidac_params=$(RECORDS_DIR)/params_$$n.txt > $(RECORDS_DIR)/sweep_$$n.log; \
+	done; echo "model-records: 30 samples swept by the model"
+	$(PYTHON) tools/model_records.py csv=$(RECORDS_DIR)/records.csv $$(seq -f '$(RECORDS_DIR)/sweep_%g.log' 1 30)
 
 clean:
 	rm -rf build

@@ -1,26 +1,4 @@
-* loop: loop gain of every feedback loop of duidac (dump-node regulator, bias replica loop, vdrvh buffer)
-*
-* Conditions: codes 0 and 255, rng 1 (high, 16 uA) and 0 (low, 4 uA), vcm 0.65 and 0.9 V: eight operating
-* points, changed with alter. At each: one operating point (printed: dump error from vcm, replica top r,
-* vdrvh, output current) and four AC runs, 10 Hz to 10 GHz, 40 points a decade:
-*   reg_v  regulator, voltage injection at its break Vlb (dump -> OTA input gate dump_s);
-*   reg_i  regulator, current injection of 1 A (ac) into dump through the port (Iinj), Vlb ac 0;
-*          tools/loops.py combines the two (Tian), exact for the bilateral break;
-*   bias   bias replica loop, voltage injection at Vlb (r -> follower gate r_s); r is internal, so no current
-*          injection: the error is the ratio of the follower's gate admittance to r's (8 pF), and
-*          tools/loops.py prints that ratio, estimated from the probe current written here;
-*   buf    vdrvh buffer, voltage injection at Vlbd (vdrvh -> OTA feedback gate vdrvh_s); vdrvh carries 20 pF,
-*          the error estimate is formed the same way.
-* Each AC result goes to its own file NAME_CONDITION.dat in the run folder (wrdata, f re im per vector):
-*   reg_*.dat: v(dump) and v(dump_s) of the voltage run, i(Vlb) of the current run (the voltage run's plot is
-*              named explicitly, so no vector is taken from the wrong analysis);
-*   bias_*.dat, buf_*.dat: v(return node), v(driven gate), i(probe) of the voltage run.
-* The 19 level stages are driven from static code levels through 1 kOhm each (duidac_an: the analog latches
-* have no defined DC state). Supply through 1 Ohm, iref 1 uA from its own supply (10 GOhm), rng and vcm through
-* 1 kOhm, output through a zero-volt source and the TIA's 1 kOhm to a source at vcm.
-* Runs so far (schematic with estimated wire loads, tt, slow_cold, fast_hot; no mismatch, no extracted view, codes
-* 0 and 255 only): one unity-gain crossing for every loop and condition; regulator 82 to 93 deg near 1.8 MHz, bias
-* replica loop 62 to 70 deg at 16 to 42 kHz (worst fast_hot, high range), vdrvh buffer 80 to 82 deg near 1 MHz.
+* loop: loop gain of every feedback loop
 
 .include ../spice/duidac_core.sp
 

@@ -1,16 +1,4 @@
-* psrr: supply rejection of duidac's output current, code 255, both ranges
-*
-* The analog core (duidac_an) at code 255, with the reference current clean and the supply carrying the
-* disturbance. Supply through 1 Ohm from Vsup; iref 1 uA from its own supply (10 GOhm); rng and vcm through
-* 1 kOhm; output through a zero-volt source and the TIA's 1 kOhm to a source at vcm (0.75 V). Code 255 held
-* as the latches hold it: every q from the supply node through 1 kOhm (a latch output follows its supply),
-* every qb to vss through 1 kOhm. High range, then low (alter):
-*   AC   1 V on Vsup, 100 Hz to 10 MHz, 20 points a decade: i(vio) in A per V of supply, to psrr_ac_RANGE.dat;
-*   tran the supply dips by 10 mV for 30 us (1 us edges) from 20 us, run to 100 us: i(vio) to
-*        psrr_dip_RANGE.dat.
-* The operating point's output current is printed (op_iout_RANGE_ua) for tools/psrr.py, which takes the LSB
-* as that current / 255 (code 0's output is below 1e-4 LSB in the loop bench) and checks that the output is
-* within 10 % of the range's full scale before it judges anything.
+* psrr: supply rejection at code 255, both ranges
 
 .include ../spice/duidac_core.sp
 

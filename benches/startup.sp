@@ -1,20 +1,4 @@
 * startup: power-up, late clock and reset of the whole DAC
-*
-* Three power cycles 150 us apart, then a reset during operation. rst_n is low until 2 us after each
-* 10 us supply ramp, and falls again while the supply is off.
-*   case 1 (0 us): one clock pulse 3 us after the ramp, code 0, high range
-*   case 2 (150 us): two pulses 3 and 4 us after the ramp, code 255
-*   case 3 (300 us): two pulses 23 and 24 us after the ramp (the clock starts 20 us late), code 255
-*   reset (420 us): rst_n low for 2 us with code 255 running in the high range
-* tools/startup.py prints t_ready_us, the worst case's time from the end of its ramp until the output
-* stays within 0.5 LSB of its final value and the dump node within 10 mV of vcm, and reset_to_zero_us,
-* the time from rst_n falling until the output stays within 0.5 LSB of code 0.
-* The output is read as the current in the 1 kOhm load (Vrl in series). The range is low from reset
-* until the first clock edge (F1); the latches hold every cell on the dump side until the first falling
-* edge (F10). startup_nodes.dat keeps the pin current, vbn and vdrvh for inspection; no tool reads it.
-* xtrtol=7 raises trtol from the 1 that ngspice sets for XSPICE circuits, for 62 % of the time points: with
-* it this deck ran through at the three corners and the six crossings with the same figures (doc/failures.md,
-* 45). KLU factors the matrix.
 
 .include ../spice/duidac_core.sp
 .include cosim/logic_drive.inc
@@ -49,6 +33,8 @@ Rrst rsts rst_n 1k
 XLOG vdl 0 clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 rngq logic_drive
 XDUT vdd 0 iref vcm rngq clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 iout duidac_core
 
+* KLU and xtrtol=7: the default solver and trtol cost several times the CPU time here, and at one crossing
+* the default trtol stopped the run with "timestep too small" (doc/benches.md)
 .option method=gear reltol=1e-4 klu
 .control
 set xtrtol=7

@@ -1,14 +1,4 @@
-* supply_full: the supply bench (benches/supply_a.sp, supply_b.sp) over all 256 codes in ascending order: a longer sweep,
-* run by make supply-full outside CI (about 73 CPU-minutes in one run); its result is recorded in doc/supply_full.md.
-*
-* duidac_core with its logic in co-simulation, as the top bench (benches/whole_dac.inc). Codes
-* (benches/cosim/supply_full.hex): entry 0 = high range, code 0, registered at 2 us; the clock stops until 80 us
-* (range change from the reset state); entries 1 to 256 = codes 0 to 255 at 1 MHz. The IP's supply is read
-* through Vsup; the logic has its own supply (its power comes from the flow) and iref its own (the bench's).
-* tools/supply_avg.py averages, over each code period (falling edge to falling edge), the supply current
-* less the array's dump current read through the zero-volt source VDMP in duidac_an (F11): the current
-* that the regulator's pass device takes from the supply and steers through the array. idd_max_ua is the
-* largest of those 256 averages; idd_min_ua and the code of the largest are printed too.
+* supply_full: supply current over all 256 codes
 
 .include ../spice/duidac_core.sp
 .include cosim/logic_drive.inc

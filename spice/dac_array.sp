@@ -1,22 +1,4 @@
-* dac_array: the unit-cell array of duidac, an 8-bit current-steering sink DAC.
-*
-* Distributed unit-size MOS: every weight, unary and binary, is a count of one drawn unit source
-* (dac_unit), each its own instance (no m=), so every weight tracks every other in threshold, Early
-* voltage, temperature and process, and the binary/unary boundary is set by random mismatch alone
-* ("Distributed MOS transistor technique with the facility of dynamic element matching in binary
-* digital-to-analog converters", sections 2.1 to 2.3). Cells 1..15 are the thermometer MSB cells of
-* 16 units; cells 16..19 are b3..b0 of 8, 4, 2 and 1 units. 255 units steer; one spare unit loads
-* the gate line as in the drawn array, next to its centre (its drain is tied off).
-*
-* Each cell: its units' drains join at S (about 0.15 to 0.2 V, set by vbc through the cascode); one
-* cascode (W = 1 um per unit, L = 1 um) from S to X; one switch pair (W = 0.5 um per unit, L = 1 um)
-* from X to iout (gate swpN) and to idump (gate swnN). Widths scale with the weight, so every cell runs
-* at one current density and one node-X voltage. swp high steers the cell to iout.
-*
-* Junction areas: as drawn (layout/dac_array.py), each of the unit's four devices is its own diffusion,
-* stacked in y and joined by Metal1 straps, so every drain and source is a 0.34 um by 2 um strip
-* (ad = as = 0.68p, pd = ps = 4.68u). The wire loads are those of the drawn array,
-* in its extracted netlist (build/extracted/dac_array.spice); this netlist carries none.
+* dac_array: unit-cell array
 
 * One LSB unit: four sg13_lv_nmos W=2u L=10u in series (WL 80 um2 in all). Series stacking, not one
 * 8u/10u device: at 15.6 nA a single 8u/10u device needs its gate below 0 V at ff, 85 C; the stack's

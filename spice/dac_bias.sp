@@ -1,25 +1,5 @@
-* dac_bias: bias of duidac (gate line vbn, cascode bias vbc, switch drive level vdrvh, sink bias nbias)
-*
-* iref (1 uA into the pin) -> a cascoded NMOS diode: two nbias units (1u/4u at 0.5 uA each, gate nb0 =
-* nbias) under two cascode units (1u/1u, gate = iref). Its copies feed:
-*  - a mirror of identical PMOS units (2u/10u): 8 diode units share 0.5 uA, one array unit current each.
-*    Each output has 4 units (high range) or 1 (low range): rng switches the gates of 3 of them between
-*    the diode node and vdd. The range ratio 4 is the count 4/1.
-*  - a fixed PMOS mirror: 1 uA through a rppd chain that sets node S of the replicas (0.17 V) and
-*    node X of the switch replica (0.40 V). rppd spreads +/-10 % over the corners, 170 ppm/K.
-* Replica loop: 4 array units under a cascode (gate vbc) and an on-switch replica (gate vref, so the
-* cascode drain sits at X as in the cells) take 4 or 1 PMOS units; an NMOS follower from the top node r
-* drives the replica gate vgr; cap_cmim on r is the dominant pole. The array's gate line vbn hangs on vgr
-* through rppd (40 kOhm): a passive RC outside the loop. Loop break: Vlb.
-* vbc: diode of four cascode units whose source sb the chain holds at 0.17 V; an NMOS copy of the same
-* PMOS feed takes that current out of sb again, so sb and xr do not move when the range changes.
-* vdrvh: replica switch (unit switches as a diode at unit current) on node xr (0.40 V) gives
-* vref = X + Vgs,sw; a 5T OTA and a PMOS pass (current-mirror output, ratio 16) copy vref to vdrvh,
-* decoupled by cap_cmim. Loop break of that buffer: Vlbd at the OTA's feedback input gate.
-* No loop here is self-biased: every branch hangs on iref, so there is no zero-current state.
-* Runs so far (hand decks at tt, slow_cold, fast_hot, both ranges; not signoff): operating point, loop gain
-* of both loops, range change, start-up with a 10 us supply ramp, vdrvh droop with all switch gates
-* rising; operating point also at ss/1.32 V/85 C and ff/1.08 V/-20 C. No mismatch run yet.
+* dac_bias: bias and range select
+
 .subckt dac_bias vdd vss iref rng vbn vbc vdrvh nbias
 * junctions of the series stacks: end diffusion W x 0.34u, shared inner diffusion W x 0.38u split in two
 .param ae=0.68p pe=4.68u ai=0.38p pint=0.38u

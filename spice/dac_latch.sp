@@ -1,28 +1,7 @@
-* dac_latch: retiming flip-flop of one array cell (one of 19).
-* Static CMOS master-slave flip-flop with transmission gates, sampling d on the FALLING edge of clk:
-* the master is transparent while clk is high, the slave while clk is low, so q takes the value that
-* d had when clk fell. rst_n low forces q = 0 and qb = vdd at once, whatever clk does (asynchronous):
-* the reset acts through a NAND in the master loop and a NAND in the slave loop, so both loops agree
-* with each other in either clock phase and no node is fought over. Every storage node is held by a
-* closed feedback loop in both clock phases: the state is static (no dynamic node).
-*
-* Nodes: m1 master input node (= d), m2 = NAND(m1, rst_n) (= not d), mf = feedback inverter output;
-*        s1 slave node (= m2 while clk is low), s2 = not s1; sf = NAND(s2, rst_n) feeds s1 back;
-*        q = not s1, qb = not s2: one inverter each from the two slave nodes, so q and qb switch
-*        within one small inverter delay of each other (true complements).
-* Reset: rst_n = 0 -> m2 = 1 and sf = 1 -> s1 = 1 in both clock phases -> q = 0, qb = 1.
-*
-* Sizes: the cell toggles at most at 1 MHz and drives one level stage input (about 6 fF plus wire),
-* so every device is small: W = 0.3 um (2 x the kit minimum, margin on the narrow-width Vth shift),
-* L = 0.13 um (the kit minimum: off-leakage at ff, 85 C, 1.32 V is 0.5 nA for the NMOS and 1.6 nA for
-* the PMOS at W = 0.3 um; at L = 0.3 um the kit's models leak more, not less). 34 devices.
-* Source/drain areas are the kit's defaults (0.34 um of diffusion each side), what a single-finger
-* layout draws; shared diffusions would only lower them.
-*
-* Simulation note: with slow clk edges (50 ns and slower) ngspice (gear, order 2) was seen to flip
-* this flip-flop in a single time step with no input moving; steps of 0.1 ns, or maxord=1, show it
-* holding. Benches drive clk with edges of a few ns, where no such flip was seen at any corner.
+* dac_latch: retiming latch
 
+* Drive clk with edges of a few ns. With edges of 50 ns and slower, ngspice (gear, order 2) was seen to flip
+* this flip-flop in one time step with no input moving; 0.1 ns steps or maxord=1 show it holding.
 .subckt dac_latch vdd vss clk rst_n d q qb
 
 * local clock chain: c1 = not clk, c2 = not c1, ... c5 = not c4. c1 may be slow (the clk pin may have

@@ -1,21 +1,5 @@
-* dac_reg: dump-node regulator of duidac.
-* Holds the dump node (the drains of the 19 dump-side switches) at vcm, the TIA common-mode voltage
-* (0.65 to 0.9 V), so that both drains of every switch pair see one voltage.
-*   - five-transistor OTA, NMOS input pair, 1 uA tail from nbias; dump on the diode-side gate
-*     (non-inverting to the OTA output), vcm on the output-side gate;
-*   - PMOS common-source pass from vdd to dump, 3 uA (bleed only, code 255) to 19 uA (code 0, high range);
-*   - Miller capacitor Cc in series with a nulling resistor Rz from the pass gate to dump;
-*   - 3 uA bleed sink from dump to vss, copies of the nbias diode (W=1u L=4u, 0.5 uA each).
-* Loop: the OTA output (pass gate, node pg, C1) and dump (C2) are the two high-impedance nodes. Cc splits
-* them: unity-gain frequency gm1/(2 pi Cc). Past the zero 1/(2 pi Rz Cc) the loop gain flattens at about
-* gm1 x Rz; Rz is kept as small as a left-half-plane zero allows at the lowest pass current (Rz > 1/gm2 at
-* 3 uA, 85 C, bcs) so that this plateau stays near 0.2 and no second unity-gain crossing appears at code 0.
-* Loop-break probe Vlb between dump and the OTA input gate dump_s (a gate: the break is exact at DC).
-* Runs (schematic, kit corners tt, slow_cold, fast_hot and the crossings ss/1.32 V/85 C/bcs and
-* ff/1.08 V/-20 C/wcs; codes 0 and 255, both ranges, vcm 0.65 and 0.9 V; load = the array's dump side):
-* one unity-gain crossing everywhere, phase margin 80 to 93 deg; dump back within 1 mV 0.35 to 0.46 us after
-* a full-scale step. Mismatch: six tt samples only.
-* Ports: vdd vss vcm dump nbias
+* dac_reg: dump-node regulator
+
 .subckt dac_reg vdd vss vcm dump nbias
 
 Vlb dump dump_s dc 0 ac 0

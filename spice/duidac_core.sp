@@ -1,14 +1,4 @@
-* duidac_core: the analog top of duidac, an 8-bit current-steering sink DAC (4 uA / 16 uA full scale).
-* Included by the benches; not listed to sign-off (its leaf blocks are).
-*
-* duidac_an: bias, unit-cell array, dump-node regulator and the 19 level stages, with the level stages'
-*   inputs q/qb as ports, and the dump node as a port for the benches that watch it or inject into it
-*   (the loop gain's current injection). The linearity and compliance benches drive it from static code
-*   sources (F4).
-* duidac_core: duidac_an with the 19 falling-edge retiming latches (dac_latch) in front: latch i samples
-*   t_i (cells 1..15) or b3..b0 (cells 16..19); rst_n low sends every cell to the dump side at once (F10).
-*
-* Nets between blocks carry estimated wire loads (kit cparasitic) until the top is drawn.
+* duidac_core: analog top
 
 .subckt duidac_an vdd vss iref vcm rng q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18 qb19 iout dump
 XBIAS vdd vss iref rng vbn vbc vdrvh nbias dac_bias

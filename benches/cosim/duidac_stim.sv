@@ -1,26 +1,4 @@
-// duidac_stim: bench-side wrapper for co-simulation of duidac_logic in ngspice (d_cosim, Icarus).
-// Not part of the IP: it holds duidac_logic and a code sequencer that feeds it.
-//
-// Ports (d_cosim maps one input and one output vector, most significant bit first):
-//   din  = {clk, rst_n}                  from the analog clk and rst_n nodes (adc_bridge)
-//   dout = {t[15:1], b[3:0], rngq}       20 bits, to the analog latch inputs (dac_bridge)
-// so the ngspice instance lists [clk rst_n] and [t15 .. t1 b3 b2 b1 b0 rngq] in that order.
-//
-// Code file: the path is fixed at compile time, iverilog -DCODES=\"/abs/path/NAME.hex\", so each
-// bench compiles its own .vvp. Format, read with $readmemh: one entry a line, three hex digits,
-// bit 8 = rng (1 = high range, 16 uA), bits 7:0 = code. Example: 07F = low range, code 127;
-// 1FF = high range, code 255. Blank lines and // comments are allowed; at most 4096 entries.
-// A missing file, an empty file, a line that is not one hex word, or a word above 1FF stops the
-// simulation with $fatal. Under d_cosim that stops Icarus but not ngspice, so mk/cosim.mk also runs
-// each .vvp once alone with +check_codes, which loads and checks the file and exits (non-zero on
-// any such fault), and the build fails there.
-//
-// Sequence: while rst_n is low the sequencer presents entry 0 (the logic itself is in reset); a
-// later reset starts the sequence again from entry 0.
-// On each rising clock edge after reset the logic registers the entry on offer and the sequencer
-// presents the next one; after the last entry it holds the last value. So entry i (i = 0, 1, ...)
-// sits in the logic's register from rising edge i+1 after the release of rst_n, and in the analog
-// latches from the falling edge that follows it.
+// duidac_stim: code sequencer for co-simulation
 
 `timescale 1ns/1ps
 

@@ -1,17 +1,4 @@
-* logic_drive: duidac_logic in co-simulation (ngspice d_cosim running Icarus), for the benches.
-* Not part of the IP. The logic and its code sequencer (benches/cosim/duidac_stim.sv) run in Icarus;
-* this file bridges them to the analog pins as on-chip logic would:
-*   clk, rst_n -> kit buffer sg13g2_buf_1 (a real input load on the analog nodes) -> adc_bridge at
-*   vdd/2 -> d_cosim input [clk rst_n];
-*   d_cosim output [t15 .. t1 b3 .. b0 rngq] -> dac_bridge (2 ns ramps, 0..vdd) -> kit buffer
-*   sg13g2_buf_1 supplied from the vdd pin (a real source impedance and real edges, and levels that
-*   follow the supply) -> estimated route load -> output pin.
-* The including bench defines the co-simulation model, with its own compiled code sequence
-* (build/cosim/NAME.vvp from benches/cosim/NAME.hex, see mk/cosim.mk), for example:
-*   .model duidac_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/NAME.vvp"]
-* (ngspice lowers the case of that path: keep it lower case), and the kit's header (.param vdd).
-* Timing: the logic registers on the rising edge of clk; the outputs change about 3 ns later
-* (bridge ramp + buffer) and the analog latches resample them on the falling edge.
+* logic_drive: the logic in co-simulation
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

@@ -60,9 +60,8 @@ From `signoff run signoff/dac_array.toml` (verdict: PASS): DRC, LVS and extracti
 <!-- results: end -->
 
 Rows not met yet, and parts not built yet, stand in `signoff/pending` with their reasons; CI prints that list.
-Every row that has a bench is met at all its corners. Pending are the model, the logic bench, the flow, two of
-the four planted faults (the model's and the logic's), and the datasheet. The 256-code supply sweep, kept out
-of CI for its run time, is recorded in doc/supply_full.md.
+Every row that has a bench is met at all its corners. Pending are the flow and the datasheet. The 256-code
+supply sweep, kept out of CI for its run time, is recorded in doc/supply_full.md.
 
 Every bench simulates the drawn array as its extracted netlist (capacitance only). signoff's Status column
 says "on the schematic" whenever any block of the run is a schematic, as the bias, level stages, latches and
@@ -148,14 +147,21 @@ rising clock edge, half a period before the cells take the code registered with 
   (`make layout-png`). doc/layout.md explains the placement. Every bench simulates the array's extracted
   netlist (capacitance only).
 - `rtl/duidac_logic.sv`: input register, reset, range retiming, thermometer decoder.
+- `rtl/duidac_model.sv`: the real-number model of the analog core (doc/circuits.md). Its parameters come from a
+  block run at the corner of the run (tools/model_params.py), and the model bench (benches/model.sh) compares
+  its full scale with a whole-DAC transistor run. `make model-records` runs it through all 256 codes in both
+  ranges for each of 30 mismatch samples of the linearity bench.
+- `tb/`: the logic's self-checking testbench around the model (duidac_tb.sv), the reset test that fails on any
+  unknown output (duidac_reset_tb.sv), and the model's own sweeps for the model bench and model-records;
+  `make logic` runs the first two (benches/logic.sh).
 - `benches/`: plain ngspice decks, one a bench. The top and supply benches are two decks each (top_high.sp and
   top_low.sp, supply_a.sp and supply_b.sp) with the set-up they share in whole_dac.inc; benches/halves.sh runs
   a bench's two halves side by side. The linearity bench and the array bench (the drawn array alone, fed by
   the IP's bias, level stages and regulator) share their static code states in static_codes.inc. `benches/cosim/`: the logic's co-simulation (d_cosim with Icarus) and the
   code sequences.
 - `tools/`: measurement code (INL and DNL, main-function error, settling, per-code supply average, phase margin,
-  supply rejection)
-  with its tests (`make test`).
+  supply rejection, the model's parameters and comparison, the logic bench's failures) with its tests
+  (`make test`).
 - `signoff/`: duidac.toml (kind models), the locked duidac.limits.toml, dac_array.toml (kind analog: DRC, LVS,
   extraction and the array bench on the drawn array) with the locked dac_array.limits.toml, and pending.
 - `crossings/duidac.toml`: the block benches at the six corner crossings (`make crossings`, outside CI).
@@ -163,5 +169,5 @@ rising clock edge, half a period before the cells take the code registered with 
   of the specification holds it; design review R5).
 - `make ratio-mismatch`: the range ratio and both full scales over 30 mismatch samples at typical (outside CI;
   design review R3).
-- `doc/`: design_review.rst (the review's findings and the runs that cover them), failures.md, layout.md,
-  supply_full.md, crossings.md.
+- `doc/`: circuits.md (how each block works), benches.md (what each bench runs), design_review.rst (the
+  review's findings and the runs that cover them), failures.md, layout.md, supply_full.md, crossings.md.

@@ -341,3 +341,14 @@ met there (hand runs, schematic unless named):
     five crossings, within 0.0008 us of the runs without it (0.0123 to 0.0200 us against 0.0115 to 0.0198).
     This is the stop of design review R4 again, now without xtrtol. Fix: the settle and startup benches run
     with xtrtol=7 (item 45); doc/crossings.md gives the runs with it.
+
+## Real-number model
+
+47. **The model's first cut mapped the cells in reverse order.** It retimed the cells as `{t, b}`, so that
+    t15 sat at cell index 19 and b0 at index 1, while its table of units gives index 1 to 15 to t1 to t15 and
+    16 to 19 to b3 to b0. Full scale at code 255 was right (every cell on), so the model bench read 0.0006 %
+    and 0.027 % at tt. `make model-records` on the 30 slow_cold samples of the CI run of 4204227 then read an
+    INL of 49 LSB and a DNL of 64 LSB in both ranges. Fix: the latch takes `{b[0], b[1], b[2], b[3], t}`.
+    The same target then read the linearity bench's own figures of that run exactly (worst |INL| 0.280 LSB,
+    worst |DNL| 0.249 LSB, low range). The logic bench's code-by-code check of the model's current is the
+    test that guards it.
