@@ -4,6 +4,7 @@
 #   make check   builds everything, then the measurement code's tests beside the sign-off on every configuration
 #   make test    the measurement code's tests alone
 #   make logic   the logic's self-checking bench and reset test in Icarus (build/logic)
+#   make flow    the logic through the kit's stock OpenROAD flow (build/flow, about a minute)
 #   make cosim   the logic's co-simulation builds (build/cosim/*.vvp)
 #   make layout  the drawn unit-cell array (build/layout/dac_array.gds, from layout/dac_array.py)
 #   make supply-full   the supply bench over all 256 codes at typical (about 73 CPU-minutes; outside CI)
@@ -11,6 +12,8 @@
 #   make psrr          supply rejection at the three corners (outside CI: no row of the specification)
 #   make ratio-mismatch  the range ratio and full scales over 30 mismatch samples at typical (outside CI)
 #   make model-records   INL and DNL of all 256 codes in both ranges over 30 mismatch samples, by the model (outside CI)
+#   make plots RUN=DIR   the datasheet's plots (doc/plots/) from a sign-off run and its model records
+#   make datasheet-tables RUN=DIR RUN_NAME=TEXT   the datasheet's tables from the same
 #
 # signoff is the project's sign-off command (installed on the machine); only its verdict SIGNOFF PASS is signed off.
 
@@ -26,7 +29,7 @@ KLAYOUT     ?= klayout
 PDK_ROOT    ?= /opt/pdk
 LAYOUT_GDS  := build/layout/dac_array.gds
 
-.PHONY: all sim check test logic signoff layout supply-full crossings psrr ratio-mismatch model-records clean
+.PHONY: all sim check test logic flow signoff layout supply-full crossings psrr ratio-mismatch model-records plots datasheet-tables clean
 all: cosim layout
 
 layout: $(LAYOUT_GDS)
@@ -34,6 +37,10 @@ layout: $(LAYOUT_GDS)
 $(LAYOUT_GDS): layout/dac_array.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -t -rd gds=$@ -r layout/dac_array.py
+
+# The logic from SystemVerilog to a routed design (the flow bench, benches/flow.sh, also times it)
+flow:
+	tclsh flow/flow.tcl
 
 # The layout picture in doc/layout.md, units coloured by weight (KLayout draws it from the GDS)
 .PHONY: layout-png
@@ -118,7 +125,19 @@ model-records:
 	  $(PYTHON) tools/model_params.py high=$$run/lin_high.dat low=$$run/lin_low.dat > $(RECORDS_DIR)/params_$$n.txt; \
 	  $(VVP) -n $(RECORDS_DIR)/codes.vvp +duidac_params=$(RECORDS_DIR)/params_$$n.txt > $(RECORDS_DIR)/sweep_$$n.log; \
 	done; echo "model-records: 30 samples swept by the model"
-	$(PYTHON) tools/model_records.py csv=$(RECORDS_DIR)/records.csv $$(seq -f '$(RECORDS_DIR)/sweep_%g.log' 1 30)
+	$(PYTHON) tools/model_records.py csv=$(RECORDS_DIR)/records.csv $$(seq -f '$(RECORDS_DIR)/sweep_%g.log' 1 30) \
+	  > $(RECORDS_DIR)/summary.txt; status=$$?; cat $(RECORDS_DIR)/summary.txt; exit $$status
+
+# The datasheet's plots and tables from the sign-off run in RUN (a clone where make check or .ci/run ran) and
+# the model records of that run (make model-records RECORDS_RUN=RUN/build/signoff/duidac/spec/linearity).
+RUN      ?= .
+RUN_NAME ?=
+plots:
+	$(PYTHON) tools/plot_datasheet.py $(RUN) records=$(RECORDS_DIR) $(if $(RUN_NAME),"run=$(RUN_NAME)")
+
+datasheet-tables:
+	@[ -n "$(RUN_NAME)" ] || { echo 'datasheet-tables: name the run, e.g. RUN_NAME="CI run of 4204227"'; exit 2; }
+	$(PYTHON) tools/datasheet_tables.py $(RUN) doc/datasheet.md records=$(RECORDS_DIR) "run=$(RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -60,8 +60,8 @@ From `signoff run signoff/dac_array.toml` (verdict: PASS): DRC, LVS and extracti
 <!-- results: end -->
 
 Rows not met yet, and parts not built yet, stand in `signoff/pending` with their reasons; CI prints that list.
-Every row that has a bench is met at all its corners. Pending are the flow and the datasheet. The 256-code
-supply sweep, kept out of CI for its run time, is recorded in doc/supply_full.md.
+The 256-code supply sweep, kept out of CI for its run time, is recorded in doc/supply_full.md. doc/datasheet.md
+is the IP's user guide, with its results, mismatch spread and plots.
 
 Every bench simulates the drawn array as its extracted netlist (capacitance only). signoff's Status column
 says "on the schematic" whenever any block of the run is a schematic, as the bias, level stages, latches and
@@ -118,8 +118,8 @@ clock edges, schematic array) took about 73 CPU-minutes (doc/supply_full.md).
 
 ## Use
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Icarus Verilog, the IHP SG13G2 kit
-under PDK_ROOT, and `signoff`):
+Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Icarus Verilog, KLayout, OpenROAD
+and Yosys with OpenROAD-flow-scripts under FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT, and `signoff`):
 
 - `make sim` runs the whole DAC with its logic at typical (the top bench) and prints its table.
 - `make check` builds the logic's co-simulation and the drawn array's GDS (`make layout`), then runs the
@@ -151,6 +151,9 @@ rising clock edge, half a period before the cells take the code registered with 
   block run at the corner of the run (tools/model_params.py), and the model bench (benches/model.sh) compares
   its full scale with a whole-DAC transistor run. `make model-records` runs it through all 256 codes in both
   ranges for each of 30 mismatch samples of the linearity bench.
+- `flow/`: the logic through the kit's stock OpenROAD flow (config.mk, constraint.sdc, flow.tcl, report.tcl);
+  `make flow` runs it into build/flow, and the flow bench (benches/flow.sh) also times the routed design at the
+  slow and fast Liberty corners with 5 % derates (doc/flow.md).
 - `tb/`: the logic's self-checking testbench around the model (duidac_tb.sv), the reset test that fails on any
   unknown output (duidac_reset_tb.sv), and the model's own sweeps for the model bench and model-records;
   `make logic` runs the first two (benches/logic.sh).
@@ -169,5 +172,6 @@ rising clock edge, half a period before the cells take the code registered with 
   of the specification holds it; design review R5).
 - `make ratio-mismatch`: the range ratio and both full scales over 30 mismatch samples at typical (outside CI;
   design review R3).
-- `doc/`: circuits.md (how each block works), benches.md (what each bench runs), design_review.rst (the
+- `doc/`: datasheet.md (the user guide, with plots in doc/plots/ from tools/plot_datasheet.py, `make plots`, and
+  tables from tools/datasheet_tables.py, `make datasheet-tables`), circuits.md (how each block works), flow.md, benches.md (what each bench runs), design_review.rst (the
   review's findings and the runs that cover them), failures.md, layout.md, supply_full.md, crossings.md.

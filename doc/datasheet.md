@@ -1,0 +1,260 @@
+# duidac datasheet
+
+duidac is an 8-bit current-steering sink DAC for IHP SG13G2 (sg13_lv MOS). It cancels ambient light at the
+transimpedance input of a PPG front end: you set a code, and the DAC sinks that many LSBs of current from the
+TIA's input node. Two full-scale ranges are provided, 4 uA (rng = 0) and 16 uA (rng = 1). The IP runs from a
+1.2 V rail and is specified from 1.08 to 1.32 V and from -20 to 85 C.
+
+Every weight of the array is a count of one drawn unit source, so that all weights track each other in
+threshold, Early voltage, temperature and process. The four MSBs steer 15 thermometer cells of 16 units, and
+the four LSBs steer binary cells of 8, 4, 2 and 1 units. Every unit is always on and is only steered, either to
+the output or to an internal dump node. A regulator holds the dump node at the TIA's common-mode voltage, so
+that each cell sees the same drain voltage whichever way it is switched.
+
+The IP contains these blocks:
+
+| Block | Source | What it does |
+|---|---|---|
+| duidac_logic | rtl/duidac_logic.sv | input register for code and rng, asynchronous reset, 4-to-15 thermometer decoder |
+| dac_latch (x19) | spice/dac_latch.sp | retiming flip-flops that sample on the falling clock edge, cleared by rst_n |
+| dac_lvl (x19) | spice/dac_lvl.sp | switch drivers with the reduced swing 0 to vdrvh |
+| dac_array | spice/dac_array.sp, layout/dac_array.py | 15 x 16 + 8 + 4 + 2 + 1 unit sources with cascodes and switch pairs, drawn in common centroid |
+| dac_bias | spice/dac_bias.sp | range-switched mirror from iref, replica loop for the gate line, cascode bias, vdrvh |
+| dac_reg | spice/dac_reg.sp | five-transistor OTA and PMOS pass that hold the dump node at vcm |
+
+## Pins
+
+The pins are those of the analog top (duidac_core in spice/duidac_core.sp) with duidac_logic in front of it.
+
+| Name | Direction | Level or range | Function |
+|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | supply of the analog blocks; the logic runs at the same voltage |
+| vss | ground | 0 V | ground |
+| iref | current input | 1 uA into the pin | reference current; both ranges are scaled from it |
+| vcm | input | 0.65 to 0.9 V | TIA common-mode voltage; the dump node is regulated to it |
+| rng | logic input | 0 or vdd | range select: 0 for 4 uA, 1 for 16 uA; registered on the rising clk edge |
+| clk | logic input | 1 MHz, 0 to vdd | rising edge registers code and rng, falling edge passes the cells to the array |
+| rst_n | logic input | 0 or vdd, active low | asynchronous reset to code 0 in the low range |
+| code[7:0] | logic input | 0 to 255 | output current in LSBs; registered on the rising clk edge |
+| iout | current output (sink) | 0 to full scale, pin at 0.65 to 0.9 V | sinks the code's current from the TIA input |
+
+The dump side has no pin. The current of every unit that is not steered to iout flows into the dump node,
+which dac_reg sources from vdd through its PMOS pass device (up to the full 16 uA). This current therefore
+appears in the supply current. Between duidac_logic and duidac_core run t[15:1], b[3:0] and rngq, the
+registered range select, which drives the core's rng port.
+
+## Operating conditions
+
+| Parameter | Min | Typical | Max | Unit | Note |
+|---|---|---|---|---|---|
+| Supply vdd | 1.08 | 1.2 | 1.32 | V | |
+| Temperature | -20 | 27 | 85 | C | |
+| Reference current into iref | | 1 | | uA | from a high-impedance (cascoded) source |
+| vcm | 0.65 | 0.75 | 0.9 | V | benches drive it through 1 kOhm |
+| Voltage at iout | 0.65 | 0.75 | 0.9 | V | the TIA's virtual ground, which follows vcm |
+| Clock frequency | | 1 | | MHz | benches use 1 ns edges through 1 kOhm |
+| Load at iout | | 1 kOhm and 5 pF | | | the TIA input of the benches |
+
+The sign-off corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff,
+1.32 V, 85 C, bcs passives), as signoff/duidac.limits.toml gives them.
+
+## Using the DAC
+
+### Codes and latency
+
+The output current is code x LSB above the code-0 current, with the LSB taken from the end points
+(LSB = (I(255) - I(0)) / 255). The nominal LSB is 15.625 nA in the low range and 62.5 nA in the high range, so code
+255 sinks 3.98 uA or 15.94 uA. In the CI run of 4204227, the linearity bench at tt (extracted array, other
+blocks schematic) reads 3.998 uA and 15.962 uA at code 255.
+
+A code and its range are registered on the rising edge of clk. The retiming flip-flops take the decoded cells
+on the falling edge that follows, so the output moves half a clock period (0.5 us at 1 MHz) after the rising
+edge. Any decoder glitch after the rising edge is therefore kept away from the array. The time that the output
+then needs to settle within 0.5 LSB is the settle row of the results table (a major-carry step into the TIA
+load).
+
+### Ranges
+
+Choose the low range whenever the ambient current stays below 4 uA, because its LSB is four times finer. Use
+the high range for up to 16 uA.
+
+The range changes at the rising clock edge that registers rng, half a period before the cells take the code
+registered with it. A range change moves the gate line of the whole array, which then takes 69 to 82 us to
+settle (range_settle_us of the top bench, CI run of 4204227, extracted array, other blocks schematic). You
+must allow that time before you rely on codes in the new range.
+
+### Reset and start-up
+
+rst_n is asynchronous. When it falls, every cell goes to the dump side at once, and the output is within
+0.5 LSB of code 0 after 0.034 to 0.036 us (reset_to_zero_us of the startup bench, CI run of 4204227, extracted
+array, other blocks schematic). After release the DAC is at code 0 in the low range. If you were in the high
+range before the reset, set rng again and allow the range change's settling time.
+
+At power-up, keep rst_n low while the supply ramps, with iref present, as the startup bench does. The startup
+row of the results table gives the time from the end of a 10 us supply ramp until the output is within 0.5 LSB
+of its final current and the dump node within 10 mV of vcm. That time covers codes 0 and 255 in the high range
+and a clock that starts 20 us late, so it includes the range change from the reset state. Every branch of the
+bias hangs on iref (spice/dac_bias.sp), so the output cannot come up before the reference does.
+
+## Results
+
+The table below is written by tools/datasheet_tables.py from the run's files. Every row of the specification
+is listed. A row whose bench is not built yet reads "not measured".
+
+<!-- results: begin -->
+
+From the CI run of 4204227: `signoff run signoff/duidac.toml` (verdict OPEN) and `signoff run signoff/dac_array.toml` (verdict PASS). Where gives the corner (and mismatch sample) of the worst figure. Source says whether the figure comes from the model, the schematic or the extracted layout, or from the logic's own tools.
+
+| Row | Limit | Worst | Unit | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| Main function at typical: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.033005 | LSB | tt | extracted array, other blocks schematic | met |
+| Main function at every corner: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.081382 | LSB | fast_hot | extracted array, other blocks schematic | met |
+| \|DNL\|, low range (4 uA), extracted array | at most 0.5 | 0.007025 | LSB | slow_cold | extracted array, other blocks schematic | met |
+| \|DNL\|, high range (16 uA), extracted array | at most 0.5 | 0.011661 | LSB | fast_hot | extracted array, other blocks schematic | met |
+| \|INL\|, low range, every sample of a fixed-seed 30-sample mismatch run, slow corner, 1.08 V, -20 C | at most 1 | 0.27981 | LSB | slow_cold sample 6 | extracted array, other blocks schematic | met |
+| \|INL\| at most 0.5 LSB over the same 30-sample run (stretch) | at most 0.5 | 0.27981 | LSB | slow_cold sample 6 | extracted array, other blocks schematic | met (stretch, gates nothing) |
+| Full-scale change as output and dump node move from 0.65 to 0.9 V, low range | at most 0.5 | 0.023832 | LSB | fast_hot | extracted array, other blocks schematic | met |
+| Full-scale change as output and dump node move from 0.65 to 0.9 V, high range | at most 0.5 | 0.057955 | LSB | fast_hot | extracted array, other blocks schematic | met |
+| Full-scale ratio of the high range to the low range, output at 0.75 V | at least 3.96, at most 4.04 | 3.979345 |  | fast_hot | extracted array, other blocks schematic | met |
+| Major-carry step (127 to 128 and back), high range, into 1 kOhm and 5 pF held at 0.75 V: time from the switching clock edge to within 0.5 LSB, extracted array | at most 1 | 0.0253 | us | fast_hot | extracted array, other blocks schematic | met |
+| Supply current less the current steered to the output or the dump node, worst code, high range | at most 40 | 12.3291 | uA | tt | extracted array, other blocks schematic | met |
+| Worst phase margin of every feedback loop of the IP (the dump-node regulator, the bias replica loop and any other), at codes 0 and 255, both ranges, vcm 0.65 and 0.9 V | at least 45 | 61.95 | deg | fast_hot | extracted array, other blocks schematic | met |
+| From the end of a 10 us supply ramp, with the reference present and the logic in reset, to the output within 0.5 LSB of its final current and the dump node within 10 mV of vcm; worst of codes 0 and 255 and of a clock that starts late | at most 100 | 82.139 | us | fast_hot | extracted array, other blocks schematic | met |
+| \|Model full-scale current minus transistors'\|, low range, as a share of the transistors' | at most 1 | not measured | % |  | model in Icarus against the whole DAC (extracted array, other blocks schematic) | not measured |
+| \|Model full-scale current minus transistors'\|, high range, as a share of the transistors' | at most 1 | not measured | % |  | model in Icarus against the whole DAC (extracted array, other blocks schematic) | not measured |
+| Failures of the self-checking logic bench and of the reset test that fails on any unknown output | at most 0 | not measured |  |  | logic (RTL) in Icarus | not measured |
+| Violations after detailed routing of the logic in the kit's stock OpenROAD flow | at most 0 | not measured |  |  | routed logic, OpenROAD | not measured |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | not measured | ns |  | routed logic, OpenROAD | not measured |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | not measured | ns |  | routed logic, OpenROAD | not measured |
+| \|DNL\| of the extracted array alone, worst of both ranges' unit currents, every corner | at most 0.5 | 0.011661 | LSB | fast_hot | extracted layout | met |
+
+The drawn array's checks in the same run (signoff/dac_array.toml):
+
+| Check | Status | Result |
+|---|---|---|
+| DRC | pass | no violation |
+| LVS | pass | 1081 devices and 43 ports match |
+| Extraction | pass | 6753 fF and 0 resistors of wiring in build/signoff/dac_array/netlists/dac_array.spice |
+
+<!-- results: end -->
+
+## Mismatch
+
+The inl row above is judged on each of 30 fixed-seed mismatch samples at slow_cold. The model takes each
+sample's cell currents from that bench and runs all 256 codes in both ranges, which gives the INL
+and DNL spread below.
+
+<!-- mismatch: begin -->
+
+From the model (rtl/duidac_model.sv in Icarus) through all 256 codes of both ranges, with the cell currents of each of the 30 mismatch samples at slow_cold of the linearity bench in the CI run of 4204227 (extracted array, other blocks schematic). `make model-records` writes these figures.
+
+| Range | Figure | Worst (LSB) | Worst sample | Mean of the samples' worst (LSB) | Sigma of the samples' worst (LSB) |
+|---|---|---|---|---|---|
+| low (4 uA) | \|INL\| | 0.280 | 6 | 0.190 | 0.049 |
+| low (4 uA) | \|DNL\| | 0.249 | 20 | 0.135 | 0.041 |
+| high (16 uA) | \|INL\| | 0.220 | 6 | 0.140 | 0.039 |
+| high (16 uA) | \|DNL\| | 0.177 | 20 | 0.097 | 0.030 |
+
+<!-- mismatch: end -->
+
+The range ratio is judged at the three corners without mismatch. Over mismatch, `make ratio-mismatch` (30
+fixed-seed samples of the compliance bench at tt, commit 2889601, schematic array before it was drawn) reads
+the full-scale sigma as 3.47 % in the high range and 3.51 % in the low range, and the range ratio between
+3.951 and 4.036 (sigma 0.49 %). One sample of the 30 lies outside 4 within 1 %, which design review R3
+(doc/design_review.rst) keeps open.
+
+## Plots
+
+Every plot below except the layout picture is from the CI run of 4204227, with the array as its extracted
+layout (capacitance only) and the other blocks as schematics with estimated wire loads. The footer of each
+plot names its bench.
+
+![INL against code](plots/inl.png)
+
+INL against code in both ranges. The black line is the linearity bench at tt without mismatch. The grey lines
+are the model with the cells of each of the 30 slow_cold mismatch samples, and the orange line is the sample
+with the largest |INL|.
+
+![DNL against code](plots/dnl.png)
+
+DNL against code, drawn in the same way. The largest steps sit at the major carries, where a thermometer cell
+replaces the binary cells.
+
+![Full-scale change against output voltage](plots/compliance.png)
+
+Full-scale current (code 255) against the voltage at iout and the dump node, as the change in LSB from its
+value at 0.75 V, for both ranges at the three corners (compliance bench).
+
+![Major-carry step](plots/settle.png)
+
+Output current around the switching (falling) clock edge for the steps from 127 to 128 and back in the high
+range, into 1 kOhm and 5 pF at 0.75 V, with the 0.5 LSB band (settle bench, logic in Icarus).
+
+![Start-up](plots/startup.png)
+
+Supply and output current over each of the startup bench's power cycles at tt, aligned at the start of the
+supply ramp. The first cycle ends at code 0, the second at code 255, and in the third the clock starts 20 us
+late. The dotted lines mark where each case is ready.
+
+![Loop gains](plots/loops.png)
+
+Magnitude and phase of the loop gain T of the dump-node regulator, the bias replica loop and the vdrvh buffer
+at tt, each in its worst-margin condition (code, range and vcm in the legend). The dots mark the unity-gain
+crossings.
+
+![dac_array layout](plots/dac_array_layout.png)
+
+The drawn unit-cell array, units coloured by cell (`make layout-png`). doc/layout.md describes the placement.
+
+## Real-number model
+
+rtl/duidac_model.sv is a SystemVerilog model of the analog top with real-valued supply, iref, vcm and iout.
+It takes t[15:1], b[3:0] and rngq from duidac_logic, as duidac_core does. The model contains:
+
+- each range's unit current, each cell's own error against its count of units and the code-0 current;
+- the output scaled by iref against the reference current of the run that gave the parameters;
+- the falling-edge retiming of the cells and the asynchronous reset to the dump side;
+- the range change as a first-order settling of the bias (TAU_US = 13.4 us), updated every STEP_NS (100 ns);
+- an output of NaN while a cell or rng is unknown, and a warning when vdd - vss or vcm leaves its range.
+
+It does not model the output's dependence on its voltage, the settling and glitch of a code step, start-up or
+the supply current.
+
+The parameters come from a block run of the cells: the bench steps through the same states as the linearity
+bench, and tools/model_params.py writes the parameter file (unit_low, unit_high, zero_low, zero_high, iref,
+and err_low K and err_high K for the 19 cells). benches/model.sh makes that block run and a whole-DAC run with
+its logic side by side, and compares the model's full scale with the transistors' (rows model_low and
+model_high of the results table).
+
+To use the model in a system simulation, instantiate duidac_logic and duidac_model, connect the model's rng
+to rngq, and give the parameter file as the PARAMS parameter or as the plusarg +duidac_params=FILE. Without a
+file the model uses the nominal currents (4 uA / 255 and 16 uA / 255 a unit, no cell errors).
+tb/duidac_model_codes_tb.sv shows the connection:
+
+```systemverilog
+duidac_logic logic_block (.clk, .rst_n, .rng, .code, .t, .b, .rngq);
+duidac_model model (.vdd, .vss, .iref, .vcm, .rng(rngq), .clk, .rst_n, .t, .b, .iout);
+```
+
+## Logic testbench and reset test
+
+tb/duidac_tb.sv checks duidac_logic and the model together in Icarus (`make logic`, and the logic bench of
+sign-off). It runs every code in both ranges, changes the range mid-sequence and resets at 24 points drawn
+from a fixed seed, some within half a period and some across clock edges. Its own reference predicts t, b,
+rngq and iout three times a period. tb/duidac_reset_tb.sv starts from power-up with every register unknown,
+resets with the clock stopped low, stopped high and running, with code and rng known and unknown, and fails
+on any unknown output of the logic and on an unknown or NaN iout of the model. The row logic_bench counts
+the failures of both.
+
+## Regenerating the tables and plots
+
+From a clone in which `.ci/run` (or `make check`) has run, with its path in RUN:
+
+```
+make model-records RECORDS_RUN=RUN/build/signoff/duidac/spec/linearity
+make plots RUN=RUN RUN_NAME="CI run of COMMIT"
+make datasheet-tables RUN=RUN RUN_NAME="CI run of COMMIT"
+```
+
+tools/plot_datasheet.py installs matplotlib into build/pylib when it is missing. Both tools refuse model
+records that were not made from the run in RUN.
