@@ -1,9 +1,6 @@
 #!/bin/sh
 # halves: run a bench's two halves side by side, then its measurement
 
-# usage: sh benches/halves.sh BENCH HALF1 HALF2 TOOL
-#   runs benches/BENCH_HALF.sp with build/cosim/BENCH_HALF.vvp in the sign-off run's folder, then
-#   python3 TOOL benches/cosim/BENCH_HALF1.hex BENCH_HALF1.dat benches/cosim/BENCH_HALF2.hex BENCH_HALF2.dat
 set -u
 [ $# -eq 4 ] || { echo "usage: halves.sh BENCH HALF1 HALF2 TOOL"; exit 2; }
 bench=$1 first=$2 second=$3 tool=$4

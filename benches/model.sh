@@ -1,7 +1,6 @@
 #!/bin/sh
 # model: the real-number model against the whole DAC
 
-# usage: sh benches/model.sh   (from the project's root, in a sign-off run: SIGNOFF_DIR and the kit's header set)
 set -u
 root=$(pwd)
 cd "${SIGNOFF_DIR:?the sign-off run sets SIGNOFF_DIR}" || exit 1
@@ -23,8 +22,8 @@ python3 "$root/tools/model_params.py" high=lin_high.dat low=lin_low.dat > duidac
 echo "model: parameters written (duidac_params.txt)"
 iverilog -g2012 -Wall -o model_fs.vvp "$root/tb/duidac_model_fs_tb.sv" "$root/rtl/duidac_model.sv" \
   "$root/rtl/duidac_logic.sv" || exit 1
-vvp -n model_fs.vvp +duidac_params=duidac_params.txt > model_fs.log 2>&1 || { cat model_fs.log; exit 1; }
-echo "model: model run in Icarus done (model_fs.log)"
+vvp -n model_fs.vvp +duidac_params=duidac_params.txt > model_fs.out 2>&1 || { cat model_fs.out; exit 1; }
+echo "model: model run in Icarus done (model_fs.out)"
 
 # compare the full scales
-exec python3 "$root/tools/model_compare.py" "$root/benches/cosim/model_dac.hex" model_dac.dat model_fs.log
+exec python3 "$root/tools/model_compare.py" "$root/benches/cosim/model_dac.hex" model_dac.dat model_fs.out

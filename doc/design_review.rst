@@ -28,6 +28,10 @@ runs are `signoff sim` runs of one bench.
        first range change and 100 us after the second before it judges codes; range_settle_us is printed.
      - top bench (func_tt, func), figure range_settle_us; logic rngq retimed in rtl/duidac_logic.sv.
        CI run of 0eb701e: fn_err_lsb 0.024, 0.016, 0.074 LSB; range_settle_us 70.4, 67.4, 80.9 us (tt, slow_cold, fast_hot): over the plan's 50 us budget, inside the bench's waits of 78 and 101 us; open.
+       The logic bench (logic_bench) checks that rngq follows rng only at the next rising edge, and that
+       the model's output reaches 0.5 LSB of the new range within a bound from its time constant, at three
+       range changes. CI run of 3e24e2f: 0 failures in 27,074 checks of tb/duidac_tb.sv and 462 of the
+       reset test.
    * - F2
      - serious
      - A 10 um unit has Vth near 0.2 V, so vbn is 0.05 to 0.2 V in weak inversion and a diode replica
@@ -103,6 +107,9 @@ runs are `signoff sim` runs of one bench.
      - startup bench, case with the clock 20 us late: the largest output current from the end of each
        supply ramp to the first falling clock edge (i_reset_max_na). CI run of 0eb701e: 1.7, 0.85, 3.3 nA (tt,
        slow_cold, fast_hot), against an LSB of 15.6 nA; t_ready_us 72.6, 62.5, 81.3 us.
+       The reset test (tb/duidac_reset_tb.sv, logic bench) resets the logic and the model from power-up
+       with the clock stopped low, stopped high and running, and fails on any unknown output; CI run of
+       3e24e2f: 0 failures.
    * - F11
      - minor
      - The supply bench's maximum of the instantaneous current catches driver spikes and did not subtract

@@ -1,10 +1,6 @@
 #!/usr/bin/env tclsh
 # duidac_logic through the stock OpenROAD flow
 
-# usage: tclsh flow/flow.tcl
-#   runs the kit's OpenROAD-flow-scripts ($FLOW_HOME) on flow/config.mk, from a clean start, with every
-#   file it writes under build/flow; the whole output goes to build/flow/flow.log
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build flow]
 set log_file [file join $work flow.log]

@@ -1,10 +1,5 @@
 # Sign-off timing of the routed duidac_logic, one corner a session
 
-# usage: openroad -exit -no_init flow/report.tcl
-#   times build/flow's 6_final.odb with its 6_final.spef and flow/constraint.sdc at the slow and the
-#   fast Liberty corner, each in an openroad session of its own, with 5 % derates, and writes the worst
-#   setup and hold slack of each and the detailed router's violation count to build/flow/timing.txt
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build flow]
 set results [file join $work results ihp-sg13g2 duidac_logic base]

@@ -1,9 +1,4 @@
-# Co-simulation builds: duidac_logic plus the bench-side code sequencer, one .vvp for each code file.
-#   benches/cosim/NAME.hex -> $(COSIM_BUILD)/NAME.vvp   (iverilog -g2012, path of the hex fixed by -DCODES)
-# Benches load it with: .model duidac_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/NAME.vvp"]
-# ngspice lowers the case of that path, so NAME must be lower case (checked here).
-# The code file is read when the simulation starts (absolute path, compiled in); each build runs
-# the .vvp once alone with +check_codes, so a missing or garbled code file fails the build.
+# Co-simulation builds, one .vvp for each code file
 
 COSIM_BUILD ?= build/cosim
 COSIM_SRC   := rtl/duidac_logic.sv benches/cosim/duidac_stim.sv
@@ -15,6 +10,8 @@ VVP         ?= vvp
 .PHONY: cosim
 cosim: $(COSIM_VVP)
 
+# ngspice lowers the case of a d_cosim path, so code files need lower-case names. A bad code file stops
+# Icarus but not ngspice under d_cosim, so each build runs its .vvp alone once with +check_codes.
 $(COSIM_BUILD)/%.vvp: benches/cosim/%.hex $(COSIM_SRC)
 	@case "$*" in *[A-Z]*) echo "cosim: $< must have a lower-case name (ngspice lowers sim_args)"; exit 1;; esac
 	@mkdir -p $(@D)

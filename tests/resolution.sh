@@ -1,9 +1,8 @@
 #!/usr/bin/env bash
-# Resolution of the linearity bench (design review F9): a copy of the project whose MSB cell 1 holds 17
-# units (tests/cases/msb17.patch) must read DNL +1.00 +/- 0.02 LSB at code 16 in the high range at typical.
-# Runs the linearity bench once (about 1 min) on the schematics (--schematic: the patch is to the schematic
-# array, which the drawn array's extraction would replace) in a temporary copy; exits non-zero on any other
-# reading or on any failure to run.
+# Resolution of the linearity bench
+
+# A copy whose MSB cell 1 holds 17 units must read DNL +1.00 +/- 0.02 LSB at code 16, high range, tt. It runs
+# on the schematics (--schematic), since the patch is to the schematic array.
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 copy="$(mktemp -d)"

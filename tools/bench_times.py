@@ -8,7 +8,8 @@ The sign-off run keeps each run's ngspice output: run.log for a deck bench, one 
 for a command bench (command.log and post.log are the scripts' own and are skipped). A run's CPU time is
 the sum over its ngspice logs of the last such line of each (ngspice adds up its analyses).
 
-Usage:  python3 tools/bench_times.py SPEC_DIR [README]
+Usage:  python3 tools/bench_times.py [without=BENCH,BENCH] SPEC_DIR [README]
+  without   benches that run no ngspice (the logic bench in Icarus, the flow in OpenROAD): listed as such
   SPEC_DIR  the run's spec folder, e.g. build/signoff/duidac/spec (one folder a bench, one a run)
   README    when given, the table replaces the text between <!-- times: begin --> and <!-- times: end -->
 Prints the table. Exits non-zero, writing nothing, when a run has no ngspice log, a log lacks the line or
@@ -55,12 +56,16 @@ def run_seconds(folder):
     return sum(log_seconds(p) for p in logs)
 
 
-def collect(spec):
-    """{bench: {run folder name: seconds}} for every run folder under SPEC_DIR/BENCH/."""
+def collect(spec, without=()):
+    """{bench: {run folder name: seconds, or None for a bench in without}} for every run under SPEC_DIR/BENCH/."""
     spec = Path(spec)
     benches = {}
     for bench in sorted(p for p in spec.iterdir() if p.is_dir()) if spec.is_dir() else []:
-        runs = {run.name: run_seconds(run) for run in sorted(p for p in bench.iterdir() if p.is_dir())}
+        folders = sorted(p for p in bench.iterdir() if p.is_dir())
+        if bench.name in without:
+            runs = {run.name: None for run in folders}
+        else:
+            runs = {run.name: run_seconds(run) for run in folders}
         if runs:
             benches[bench.name] = runs
     if not benches:
@@ -73,6 +78,9 @@ def table(benches):
     rows = ["| bench | runs | minutes a run | minutes in all |", "|---|---|---|---|"]
     total = 0.0
     for bench, runs in benches.items():
+        if None in runs.values():
+            rows.append(f"| {bench} | {len(runs)} | no ngspice run | |")
+            continue
         plain = {k: v for k, v in runs.items() if "_sample_" not in k}
         samples = {k: v for k, v in runs.items() if "_sample_" in k}
         parts = [f"{k} {v / 60:.1f}" for k, v in plain.items()]
@@ -82,17 +90,22 @@ def table(benches):
         seconds = sum(runs.values())
         total += seconds
         rows.append(f"| {bench} | {len(runs)} | {'; '.join(parts)} | {seconds / 60:.1f} |")
-    rows.append(f"| all | {sum(len(r) for r in benches.values())} | | {total / 60:.1f} |")
+    counted = sum(len(r) for r in benches.values() if None not in r.values())
+    rows.append(f"| all | {counted} | | {total / 60:.1f} |")
     return "\n".join(rows)
 
 
 def main(argv):
+    without = ()
+    if argv and argv[0].startswith("without="):
+        without = tuple(name for name in argv[0][len("without="):].split(",") if name)
+        argv = argv[1:]
     if len(argv) not in (1, 2):
         print(__doc__.strip().splitlines()[0], file=sys.stderr)
-        print("usage: python3 tools/bench_times.py SPEC_DIR [README]", file=sys.stderr)
+        print("usage: python3 tools/bench_times.py [without=BENCH,BENCH] SPEC_DIR [README]", file=sys.stderr)
         return 2
     try:
-        text = table(collect(argv[0]))
+        text = table(collect(argv[0], without))
     except (TimesError, OSError) as error:
         print(f"bench_times: error: {error}", file=sys.stderr)
         return 1

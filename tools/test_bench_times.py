@@ -49,6 +49,17 @@ class Known(unittest.TestCase):
         self.assertIn("| lin | 3 | tt 1.0; 2 samples 0.5 to 1.5 | 3.0 |", text)
         self.assertIn("| all | 6 | | 35.0 |", text)
 
+    def test_benches_without_ngspice(self):
+        # the logic bench's own Icarus logs are no ngspice logs: named in without=, listed and not summed
+        write(f"{self.spec}/logic/tt/duidac_tb.log", "duidac_tb: checks = 5 failures = 0\n")
+        write(f"{self.spec}/flow/tt/command.log", "flow: done\n")
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            self.assertEqual(bt.main(["without=logic,flow", self.spec]), 0)
+        self.assertIn("| logic | 1 | no ngspice run | |", out.getvalue())
+        self.assertIn("| flow | 1 | no ngspice run | |", out.getvalue())
+        self.assertIn("| all | 6 | | 35.0 |", out.getvalue())
+
     def test_readme(self):
         readme = f"{self.spec}/README.md"
         write(readme, "a\n<!-- times: begin -->\nstale text\n<!-- times: end -->\nb\n")
@@ -86,6 +97,15 @@ class Fails(unittest.TestCase):
             write(f"{spec}/settle/tt/run.log", line(1))
             write(f"{spec}/settle/fast_hot/post.log", line(1))
             self.assertEqual(self.run_main(spec)[0], 1)
+
+    def test_bench_without_ngspice_must_be_named(self):
+        with tempfile.TemporaryDirectory() as spec:
+            write(f"{spec}/settle/tt/run.log", line(1))
+            write(f"{spec}/logic/tt/duidac_tb.log", "duidac_tb: checks = 5 failures = 0\n")
+            self.assertEqual(self.run_main(spec)[0], 1)
+            err = io.StringIO()
+            with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(err):
+                self.assertEqual(bt.main(["without=flow", spec]), 1)
 
     def test_missing_folder_and_markers(self):
         self.assertEqual(self.run_main("/nonexistent/spec")[0], 1)

@@ -127,3 +127,11 @@ the same run, with the same figures. The settle and startup benches set xtrtol=7
 through at the three corners and the six crossings with the same figures, and without it the extracted array
 stopped the settle bench at ss, 1.08 V, -20 C, bcs (doc/failures.md, 45 and 46). The top and supply benches keep
 ngspice's trtol.
+
+## Logic and flow benches (logic.sh, flow.sh)
+
+The logic bench compiles tb/duidac_tb.sv and tb/duidac_reset_tb.sv with the logic and the model in Icarus and
+runs them, and tools/logic_failures.py adds up the failures that their summary lines report. A missing
+summary, a compile error or a count of zero checks fails the bench. doc/datasheet.md describes what the two
+testbenches check. The flow bench runs the logic through the kit's stock OpenROAD flow and times the routed
+design, as doc/flow.md describes.

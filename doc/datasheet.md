@@ -64,7 +64,7 @@ The sign-off corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs pas
 
 The output current is code x LSB above the code-0 current, with the LSB taken from the end points
 (LSB = (I(255) - I(0)) / 255). The nominal LSB is 15.625 nA in the low range and 62.5 nA in the high range, so code
-255 sinks 3.98 uA or 15.94 uA. In the CI run of 4204227, the linearity bench at tt (extracted array, other
+255 sinks 3.98 uA or 15.94 uA. In the CI run of 3e24e2f, the linearity bench at tt (extracted array, other
 blocks schematic) reads 3.998 uA and 15.962 uA at code 255.
 
 A code and its range are registered on the rising edge of clk. The retiming flip-flops take the decoded cells
@@ -80,13 +80,13 @@ the high range for up to 16 uA.
 
 The range changes at the rising clock edge that registers rng, half a period before the cells take the code
 registered with it. A range change moves the gate line of the whole array, which then takes 69 to 82 us to
-settle (range_settle_us of the top bench, CI run of 4204227, extracted array, other blocks schematic). You
+settle (range_settle_us of the top bench, CI run of 3e24e2f, extracted array, other blocks schematic). You
 must allow that time before you rely on codes in the new range.
 
 ### Reset and start-up
 
 rst_n is asynchronous. When it falls, every cell goes to the dump side at once, and the output is within
-0.5 LSB of code 0 after 0.034 to 0.036 us (reset_to_zero_us of the startup bench, CI run of 4204227, extracted
+0.5 LSB of code 0 after 0.034 to 0.036 us (reset_to_zero_us of the startup bench, CI run of 3e24e2f, extracted
 array, other blocks schematic). After release the DAC is at code 0 in the low range. If you were in the high
 range before the reset, set rng again and allow the range change's settling time.
 
@@ -103,7 +103,7 @@ is listed. A row whose bench is not built yet reads "not measured".
 
 <!-- results: begin -->
 
-From the CI run of 4204227: `signoff run signoff/duidac.toml` (verdict OPEN) and `signoff run signoff/dac_array.toml` (verdict PASS). Where gives the corner (and mismatch sample) of the worst figure. Source says whether the figure comes from the model, the schematic or the extracted layout, or from the logic's own tools.
+From the CI run of 3e24e2f: `signoff run signoff/duidac.toml` (verdict PASS) and `signoff run signoff/dac_array.toml` (verdict PASS). Where gives the corner (and mismatch sample) of the worst figure. Source says whether the figure comes from the model, the schematic or the extracted layout, or from the logic's own tools.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -120,12 +120,12 @@ From the CI run of 4204227: `signoff run signoff/duidac.toml` (verdict OPEN) and
 | Supply current less the current steered to the output or the dump node, worst code, high range | at most 40 | 12.3291 | uA | tt | extracted array, other blocks schematic | met |
 | Worst phase margin of every feedback loop of the IP (the dump-node regulator, the bias replica loop and any other), at codes 0 and 255, both ranges, vcm 0.65 and 0.9 V | at least 45 | 61.95 | deg | fast_hot | extracted array, other blocks schematic | met |
 | From the end of a 10 us supply ramp, with the reference present and the logic in reset, to the output within 0.5 LSB of its final current and the dump node within 10 mV of vcm; worst of codes 0 and 255 and of a clock that starts late | at most 100 | 82.139 | us | fast_hot | extracted array, other blocks schematic | met |
-| \|Model full-scale current minus transistors'\|, low range, as a share of the transistors' | at most 1 | not measured | % |  | model in Icarus against the whole DAC (extracted array, other blocks schematic) | not measured |
-| \|Model full-scale current minus transistors'\|, high range, as a share of the transistors' | at most 1 | not measured | % |  | model in Icarus against the whole DAC (extracted array, other blocks schematic) | not measured |
-| Failures of the self-checking logic bench and of the reset test that fails on any unknown output | at most 0 | not measured |  |  | logic (RTL) in Icarus | not measured |
-| Violations after detailed routing of the logic in the kit's stock OpenROAD flow | at most 0 | not measured |  |  | routed logic, OpenROAD | not measured |
-| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | not measured | ns |  | routed logic, OpenROAD | not measured |
-| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | not measured | ns |  | routed logic, OpenROAD | not measured |
+| \|Model full-scale current minus transistors'\|, low range, as a share of the transistors' | at most 1 | 0.000599 | % | tt | model in Icarus against the whole DAC (extracted array, other blocks schematic) | met |
+| \|Model full-scale current minus transistors'\|, high range, as a share of the transistors' | at most 1 | 0.027357 | % | tt | model in Icarus against the whole DAC (extracted array, other blocks schematic) | met |
+| Failures of the self-checking logic bench and of the reset test that fails on any unknown output | at most 0 | 0.0 |  | tt | logic (RTL) in Icarus | met |
+| Violations after detailed routing of the logic in the kit's stock OpenROAD flow | at most 0 | 0.0 |  | tt | routed logic, OpenROAD | met |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 398.7146 | ns | tt | routed logic, OpenROAD | met |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.115 | ns | tt | routed logic, OpenROAD | met |
 | \|DNL\| of the extracted array alone, worst of both ranges' unit currents, every corner | at most 0.5 | 0.011661 | LSB | fast_hot | extracted layout | met |
 
 The drawn array's checks in the same run (signoff/dac_array.toml):
@@ -146,7 +146,7 @@ and DNL spread below.
 
 <!-- mismatch: begin -->
 
-From the model (rtl/duidac_model.sv in Icarus) through all 256 codes of both ranges, with the cell currents of each of the 30 mismatch samples at slow_cold of the linearity bench in the CI run of 4204227 (extracted array, other blocks schematic). `make model-records` writes these figures.
+From the model (rtl/duidac_model.sv in Icarus) through all 256 codes of both ranges, with the cell currents of each of the 30 mismatch samples at slow_cold of the linearity bench in the CI run of 3e24e2f (extracted array, other blocks schematic). `make model-records` writes these figures.
 
 | Range | Figure | Worst (LSB) | Worst sample | Mean of the samples' worst (LSB) | Sigma of the samples' worst (LSB) |
 |---|---|---|---|---|---|
@@ -165,7 +165,7 @@ the full-scale sigma as 3.47 % in the high range and 3.51 % in the low range, an
 
 ## Plots
 
-Every plot below except the layout picture is from the CI run of 4204227, with the array as its extracted
+Every plot below except the layout picture is from the CI run of 3e24e2f, with the array as its extracted
 layout (capacitance only) and the other blocks as schematics with estimated wire loads. The footer of each
 plot names its bench.
 

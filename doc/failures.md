@@ -352,3 +352,9 @@ met there (hand runs, schematic unless named):
     The same target then read the linearity bench's own figures of that run exactly (worst |INL| 0.280 LSB,
     worst |DNL| 0.249 LSB, low range). The logic bench's code-by-code check of the model's current is the
     test that guards it.
+48. **Before its first reset the model gave 0 A with every cell unknown.** Its output started at 0 and was
+    computed again only when the cells, iref or rng changed, and none of them does at power-up while rst_n is
+    held high and no clock runs. A run of tb/duidac_reset_tb.sv's set-up with rst_n high showed iout at 0
+    after 100 ns and after one clock pulse while the retimed cells were all unknown. The reset test does not
+    judge that case, since it checks the output after reset. Fix: the model starts with a NaN output, which
+    the first reset or falling clock edge replaces, so an unknown state shows in a system simulation.
