@@ -27,7 +27,7 @@ a dump node that a regulator holds at the TIA's common-mode voltage.
 
 <!-- results: begin -->
 
-From `signoff run signoff/duidac.toml` (verdict: OPEN), with the array extracted from its layout and the other blocks as schematics with estimated wire loads; 'Where' names the corner (and mismatch sample) of the worst value.
+From `signoff run signoff/duidac.toml` (verdict: PASS), with the array extracted from its layout and the other blocks as schematics with estimated wire loads; 'Where' names the corner (and mismatch sample) of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -44,12 +44,12 @@ From `signoff run signoff/duidac.toml` (verdict: OPEN), with the array extracted
 | Supply current less the current steered to the output or the dump node, worst code, high range | at most 40 | 12.329 | uA | tt | 12.329 | 12.329 | met on the schematic |
 | Worst phase margin of every feedback loop of the IP (the dump-node regulator, the bias replica loop and any other), at codes 0 and 255, both ranges, vcm 0.65 and 0.9 V | at least 45 | 61.95 | deg | fast_hot | 61.95 | 68.49 | met on the schematic |
 | From the end of a 10 us supply ramp, with the reference present and the logic in reset, to the output within 0.5 LSB of its final current and the dump node within 10 mV of vcm; worst of codes 0 and 255 and of a clock that starts late | at most 100 | 82.139 | us | fast_hot | 63.092 | 82.139 | met on the schematic |
-| \|Model full-scale current minus transistors'\|, low range, as a share of the transistors' | at most 1 |  | % |  |  |  | not measured |
-| \|Model full-scale current minus transistors'\|, high range, as a share of the transistors' | at most 1 |  | % |  |  |  | not measured |
-| Failures of the self-checking logic bench and of the reset test that fails on any unknown output | at most 0 |  |  |  |  |  | not measured |
-| Violations after detailed routing of the logic in the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| \|Model full-scale current minus transistors'\|, low range, as a share of the transistors' | at most 1 | 0.000599 | % | tt | 0.000599 | 0.000599 | met on the schematic |
+| \|Model full-scale current minus transistors'\|, high range, as a share of the transistors' | at most 1 | 0.027357 | % | tt | 0.027357 | 0.027357 | met on the schematic |
+| Failures of the self-checking logic bench and of the reset test that fails on any unknown output | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Violations after detailed routing of the logic in the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 398.71 | ns | tt | 398.71 | 398.71 | met |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.115 | ns | tt | 0.115 | 0.115 | met |
 
 From `signoff run signoff/dac_array.toml` (verdict: PASS): DRC, LVS and extraction of the drawn array, and its own row on the extracted array alone.
 
@@ -59,8 +59,9 @@ From `signoff run signoff/dac_array.toml` (verdict: PASS): DRC, LVS and extracti
 
 <!-- results: end -->
 
-Rows not met yet, and parts not built yet, stand in `signoff/pending` with their reasons; CI prints that list.
-The 256-code supply sweep, kept out of CI for its run time, is recorded in doc/supply_full.md. doc/datasheet.md
+Rows not met yet, and parts not built yet, would stand in `signoff/pending` with their reasons, and CI prints
+that list. It is empty: every row is met at every corner and every part is built, and both configurations end
+SIGNOFF PASS. The 256-code supply sweep, kept out of CI for its run time, is recorded in doc/supply_full.md. doc/datasheet.md
 is the IP's user guide, with its results, mismatch spread and plots.
 
 Every bench simulates the drawn array as its extracted netlist (capacitance only). signoff's Status column
@@ -70,49 +71,57 @@ configuration (signoff/dac_array.toml) passes DRC with zero errors and LVS (1,08
 devices are dropped as shorted), and its planted fault (a unit of b3 wired to MSB cell 1, in the layout
 script) fails LVS. doc/layout.md describes the placement.
 
-Mismatch, from the inl row's 30 fixed-seed samples at slow_cold in the CI run of 6ad5560 (extracted array):
+Mismatch, from the inl row's 30 fixed-seed samples at slow_cold in the CI run of 516dfea (extracted array):
 every sample gives a figure. The worst |INL| is 0.280 LSB and the worst |DNL| 0.249 LSB in the low range,
 0.220 and 0.177 LSB in the high range. Over those samples the high range's full scale spreads with a sigma of
 3.97 %, and the ratio of the two full scales lies between 3.940 and 4.033 (sigma 0.53 %). The range_ratio row
-is judged at the three corners without mismatch.
+is judged at the three corners without mismatch. `make model-records` runs the real-number model through all
+256 codes of both ranges with each sample's cell currents from that run and reads the same worst figures
+(doc/datasheet.md gives their spread).
 
 At typical, `make ratio-mismatch` (30 fixed-seed samples of the compliance bench, commit 2889601, schematic
 array before it was drawn) reads the full scale's sigma as 3.47 % in the high range and 3.51 % in the low
 range, and the range ratio between 3.951 and 4.036 (sigma 0.49 %): one sample of the 30 lies outside 4
 within 1 % (design review R3, open).
 
-The figures above are from a CI run (`.ci/run` in a clean clone of commit 6ad5560), which took 27.2 minutes
-on this machine's 8 cores (200 CPU-minutes of user time), with nothing else running. It ended SIGNOFF PASS
-for dac_array and SIGNOFF OPEN for duidac, with every row that has a bench met, both planted faults caught and
-the 137 measurement tests passed. The CI run before it (0a2e525, the first with the extracted array) took 37.0
-minutes and 205 CPU-minutes while other runs shared the machine; the last run on the schematic array (7dac3dd)
-took 16.0 minutes and 118 CPU-minutes.
+The figures above are from a CI run (`.ci/run` in a clean clone of commit 516dfea), which took 27.1 minutes
+on this machine's 8 cores (199 CPU-minutes of user time). It ended SIGNOFF PASS for both configurations, with
+every row met, the four planted faults caught (two in circuits, one in the layout, one in the logic) and the
+220 measurement tests passed. The CI run of 3e24e2f, the first with the flow bench, gave the same table in 24.9
+minutes and 181 CPU-minutes. The model bench reads the model's full scale within 0.0006 % (low range) and
+0.027 % (high range) of a whole-DAC transistor run at tt; the logic bench ran 27,536 checks with no failure;
+the routed logic has no violation, 398.7 ns of setup slack and 0.115 ns of hold slack (doc/flow.md).
 
-Time of each bench's runs in the CI run of 6ad5560, as ngspice's `rusage time` line that ends each deck
-reports it ("Total analysis time"; `python3 tools/bench_times.py build/signoff/duidac/spec README.md` writes
-the table). The runs shared the machine's 8 cores, one ngspice thread each, so ngspice's figure includes time
+Time of each bench's runs in the CI run of 516dfea, as ngspice's `rusage time` line that ends each deck
+reports it ("Total analysis time"; `python3 tools/bench_times.py without=logic,flow build/signoff/duidac/spec
+README.md` writes the table). The logic bench (Icarus, about 2 s) and the flow bench (OpenROAD, about 1.5
+minutes of wall time on 2 cores) run no ngspice. The runs shared the machine's 8 cores, one ngspice thread each, so ngspice's figure includes time
 spent waiting for a core: read it as the share of the run, not as pure CPU time. The top and supply benches
 run as two halves side by side (benches/halves.sh), and a run's time is the sum of both. The extracted array
 costs the benches about 50 % more analysis time than the schematic did (the array bench at tt, hand runs:
 85 s against 54 s). The linearity bench now steps through 21 code states a range, against 3
 before, to read each cell from the output. The settle and startup benches run with xtrtol=7 (59 % and 62 %
 of the time points); the top and supply benches keep ngspice's own trtol, since with xtrtol=7 the top bench
-stopped at four of the six crossings (doc/failures.md, 45). The array bench of signoff/dac_array.toml took
-2.0 to 2.7 minutes a corner in the same run. The 256-code supply sweep (`make supply-full`, not in CI, 5 ns
+stopped at four of the six crossings (doc/failures.md, 45). The model bench's time is that of its two ngspice runs,
+which run side by side. The array bench of signoff/dac_array.toml took 2.1 to 2.8 minutes a corner in the same
+run. The 256-code supply sweep (`make supply-full`, not in CI, 5 ns
 clock edges, schematic array) took about 73 CPU-minutes (doc/supply_full.md).
 
 <!-- times: begin -->
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| compliance | 3 | fast_hot 1.1; slow_cold 1.2; tt 1.3 | 3.6 |
-| linearity | 33 | fast_hot 2.2; slow_cold 2.6; tt 2.4; 30 samples 1.9 to 2.6 | 70.4 |
-| loop | 3 | fast_hot 6.4; slow_cold 6.7; tt 9.7 | 22.8 |
-| settle | 3 | fast_hot 2.3; slow_cold 2.4; tt 2.1 | 6.8 |
-| startup | 3 | fast_hot 3.5; slow_cold 3.6; tt 4.3 | 11.4 |
+| compliance | 3 | fast_hot 1.1; slow_cold 1.3; tt 1.1 | 3.6 |
+| flow | 1 | no ngspice run | |
+| linearity | 33 | fast_hot 2.4; slow_cold 2.8; tt 2.4; 30 samples 1.8 to 2.7 | 68.2 |
+| logic | 1 | no ngspice run | |
+| loop | 3 | fast_hot 6.1; slow_cold 6.4; tt 9.4 | 22.0 |
+| model | 1 | tt 2.9 | 2.9 |
+| settle | 3 | fast_hot 2.4; slow_cold 2.5; tt 2.1 | 7.0 |
+| startup | 3 | fast_hot 3.5; slow_cold 3.6; tt 4.1 | 11.2 |
 | supply | 1 | tt 18.4 | 18.4 |
-| top | 3 | fast_hot 41.1; slow_cold 43.2; tt 42.1 | 126.4 |
-| all | 49 | | 259.8 |
+| top | 3 | fast_hot 40.2; slow_cold 42.3; tt 40.6 | 123.1 |
+| all | 50 | | 256.4 |
 
 <!-- times: end -->
 
@@ -132,7 +141,7 @@ failed stands on the pending list.
 ## Reset and range changes
 
 rst_n is asynchronous: every cell goes to the dump side at once, and the output is within 0.5 LSB of code 0
-0.034 to 0.036 us after rst_n falls (reset_to_zero_us, startup bench, CI run of 6ad5560, extracted array).
+0.034 to 0.036 us after rst_n falls (reset_to_zero_us, startup bench, CI run of 516dfea, extracted array).
 After release the DAC is at code 0 in the low range. A range change, after reset or at any clock edge, moves
 the bias's gate line: allow the 69 to 82 us of range_settle_us (top bench, same run) before you rely on codes
 in the new range. rngq changes the bias at the

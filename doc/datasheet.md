@@ -64,7 +64,7 @@ The sign-off corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs pas
 
 The output current is code x LSB above the code-0 current, with the LSB taken from the end points
 (LSB = (I(255) - I(0)) / 255). The nominal LSB is 15.625 nA in the low range and 62.5 nA in the high range, so code
-255 sinks 3.98 uA or 15.94 uA. In the CI run of 3e24e2f, the linearity bench at tt (extracted array, other
+255 sinks 3.98 uA or 15.94 uA. In the CI run of 516dfea, the linearity bench at tt (extracted array, other
 blocks schematic) reads 3.998 uA and 15.962 uA at code 255.
 
 A code and its range are registered on the rising edge of clk. The retiming flip-flops take the decoded cells
@@ -80,13 +80,13 @@ the high range for up to 16 uA.
 
 The range changes at the rising clock edge that registers rng, half a period before the cells take the code
 registered with it. A range change moves the gate line of the whole array, which then takes 69 to 82 us to
-settle (range_settle_us of the top bench, CI run of 3e24e2f, extracted array, other blocks schematic). You
+settle (range_settle_us of the top bench, CI run of 516dfea, extracted array, other blocks schematic). You
 must allow that time before you rely on codes in the new range.
 
 ### Reset and start-up
 
 rst_n is asynchronous. When it falls, every cell goes to the dump side at once, and the output is within
-0.5 LSB of code 0 after 0.034 to 0.036 us (reset_to_zero_us of the startup bench, CI run of 3e24e2f, extracted
+0.5 LSB of code 0 after 0.034 to 0.036 us (reset_to_zero_us of the startup bench, CI run of 516dfea, extracted
 array, other blocks schematic). After release the DAC is at code 0 in the low range. If you were in the high
 range before the reset, set rng again and allow the range change's settling time.
 
@@ -103,7 +103,7 @@ is listed. A row whose bench is not built yet reads "not measured".
 
 <!-- results: begin -->
 
-From the CI run of 3e24e2f: `signoff run signoff/duidac.toml` (verdict PASS) and `signoff run signoff/dac_array.toml` (verdict PASS). Where gives the corner (and mismatch sample) of the worst figure. Source says whether the figure comes from the model, the schematic or the extracted layout, or from the logic's own tools.
+From the CI run of 516dfea: `signoff run signoff/duidac.toml` (verdict PASS) and `signoff run signoff/dac_array.toml` (verdict PASS). Where gives the corner (and mismatch sample) of the worst figure. Source says whether the figure comes from the model, the schematic or the extracted layout, or from the logic's own tools.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -146,7 +146,7 @@ and DNL spread below.
 
 <!-- mismatch: begin -->
 
-From the model (rtl/duidac_model.sv in Icarus) through all 256 codes of both ranges, with the cell currents of each of the 30 mismatch samples at slow_cold of the linearity bench in the CI run of 3e24e2f (extracted array, other blocks schematic). `make model-records` writes these figures.
+From the model (rtl/duidac_model.sv in Icarus) through all 256 codes of both ranges, with the cell currents of each of the 30 mismatch samples at slow_cold of the linearity bench in the CI run of 516dfea (extracted array, other blocks schematic). `make model-records` writes these figures.
 
 | Range | Figure | Worst (LSB) | Worst sample | Mean of the samples' worst (LSB) | Sigma of the samples' worst (LSB) |
 |---|---|---|---|---|---|
@@ -165,7 +165,7 @@ the full-scale sigma as 3.47 % in the high range and 3.51 % in the low range, an
 
 ## Plots
 
-Every plot below except the layout picture is from the CI run of 3e24e2f, with the array as its extracted
+Every plot below except the layout picture is from the CI run of 516dfea, with the array as its extracted
 layout (capacitance only) and the other blocks as schematics with estimated wire loads. The footer of each
 plot names its bench.
 

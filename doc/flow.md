@@ -47,7 +47,8 @@ because the decap cells break rule M1.b. OR_SEED is 7 and the flow runs on 2 cor
 
 Every figure below comes from one run of the flow bench (the `signoff sim` command above). The
 cell counts and area are from that run's 6_report.json. Three runs of the same tree gave identical
-databases at every step and the same figures.
+databases at every step and the same figures, and so did the flow bench in the CI runs of 3e24e2f and
+516dfea.
 
 | figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|
