@@ -120,10 +120,10 @@ model-records:
 	  echo "model-records: linearity bench, 30 samples at $(RECORDS_CORNER)"; \
 	  $(SIGNOFF) sim signoff/duidac.toml linearity --corner $(RECORDS_CORNER) --samples 30 \
 	    --out $(RECORDS_DIR)/linearity > $(RECORDS_DIR)/linearity.log 2>&1 || exit 1; fi
-	$(IVERILOG) -g2012 -Wall -o $(RECORDS_DIR)/codes.vvp tb/duidac_model_codes_tb.sv rtl/duidac_model.sv rtl/duidac_logic.sv
+	$(IVERILOG) -g2012 -Wall -Itb -o $(RECORDS_DIR)/codes.vvp tb/duidac_model_tb.sv rtl/duidac_model.sv rtl/duidac_logic.sv
 	@set -e; for n in $$(seq 1 30); do run=$(RECORDS_RUN)/$(RECORDS_CORNER)_sample_$$n; \
 	  $(PYTHON) tools/model_params.py high=$$run/lin_high.dat low=$$run/lin_low.dat > $(RECORDS_DIR)/params_$$n.txt; \
-	  $(VVP) -n $(RECORDS_DIR)/codes.vvp +duidac_params=$(RECORDS_DIR)/params_$$n.txt > $(RECORDS_DIR)/sweep_$$n.log; \
+	  $(VVP) -n $(RECORDS_DIR)/codes.vvp +codes +duidac_params=$(RECORDS_DIR)/params_$$n.txt > $(RECORDS_DIR)/sweep_$$n.log; \
 	done; echo "model-records: 30 samples swept by the model"
 	$(PYTHON) tools/model_records.py csv=$(RECORDS_DIR)/records.csv $$(seq -f '$(RECORDS_DIR)/sweep_%g.log' 1 30) \
 	  > $(RECORDS_DIR)/summary.txt; status=$$?; cat $(RECORDS_DIR)/summary.txt; exit $$status

@@ -9,7 +9,7 @@ mkdir -p "$out" || exit 1
 for bench in duidac_tb duidac_reset_tb; do
   log="$out/$bench.log"
   echo "logic: compiling $bench"
-  if ! iverilog -g2012 -Wall -o "$out/$bench.vvp" rtl/duidac_logic.sv rtl/duidac_model.sv "tb/$bench.sv" > "$log" 2>&1; then
+  if ! iverilog -g2012 -Wall -Itb -o "$out/$bench.vvp" rtl/duidac_logic.sv rtl/duidac_model.sv "tb/$bench.sv" > "$log" 2>&1; then
     cat "$log"
     echo "logic: $bench does not compile ($log)"
     exit 1

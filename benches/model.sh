@@ -20,7 +20,7 @@ wait "$dac" && [ -s model_dac.dat ] || { echo "model: whole-DAC run failed (mode
 # write the parameters, then run the model in Icarus
 python3 "$root/tools/model_params.py" high=lin_high.dat low=lin_low.dat > duidac_params.txt || exit 1
 echo "model: parameters written (duidac_params.txt)"
-iverilog -g2012 -Wall -o model_fs.vvp "$root/tb/duidac_model_fs_tb.sv" "$root/rtl/duidac_model.sv" \
+iverilog -g2012 -Wall -I"$root/tb" -o model_fs.vvp "$root/tb/duidac_model_tb.sv" "$root/rtl/duidac_model.sv" \
   "$root/rtl/duidac_logic.sv" || exit 1
 vvp -n model_fs.vvp +duidac_params=duidac_params.txt > model_fs.out 2>&1 || { cat model_fs.out; exit 1; }
 echo "model: model run in Icarus done (model_fs.out)"

@@ -34,8 +34,8 @@ Rrst rsts rst_n 1k
 XLOG vdl 0 clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 rngq logic_drive
 XDUT vdd 0 iref vcm rngq clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 iout duidac_core
 
-* KLU and xtrtol=7: the default solver and trtol cost several times the CPU time here, and at one crossing
-* the default trtol stopped the run with "timestep too small" (doc/benches.md)
+* KLU and xtrtol=7 save CPU time (doc/benches.md); with ngspice's default trtol the extracted array stopped
+* the settle bench with "timestep too small" at one crossing
 .option method=gear reltol=1e-4 klu
 .control
 set xtrtol=7

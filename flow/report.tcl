@@ -1,4 +1,4 @@
-# Sign-off timing of the routed duidac_logic, one corner a session
+# Sign-off timing of the routed duidac_logic, one corner a process
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build flow]
@@ -9,7 +9,7 @@ set corners {
   fast sg13g2_stdcell_fast_1p32V_m40C.lib
 }
 
-# Time one corner: the session's own job when FLOW_CORNER is set
+# Time one corner: the process's own job when FLOW_CORNER is set
 proc time_corner {corner lib} {
   global root results
 
@@ -64,7 +64,7 @@ if {[info exists ::env(FLOW_CORNER)]} {
   exit 0
 }
 
-# Run each corner in its own session, keeping its log
+# Run each corner in its own openroad process, keeping its log
 set lines {}
 dict for {corner lib} $corners {
   puts "report: $corner corner"

@@ -59,28 +59,7 @@ module duidac_reset_tb;
         bit          running;
         string       name;
 
-        duidac_logic u_logic (
-            .clk  (clk),
-            .rst_n(rst_n),
-            .rng  (rng),
-            .code (code),
-            .t    (t),
-            .b    (b),
-            .rngq (rngq)
-        );
-
-        duidac_model u_model (
-            .vdd  (vdd),
-            .vss  (vss),
-            .iref (iref),
-            .vcm  (vcm),
-            .rng  (rngq),
-            .clk  (clk),
-            .rst_n(rst_n),
-            .t    (t),
-            .b    (b),
-            .iout (iout)
-        );
+        `include "duidac_pair.svh"
 
         // clock, toggled every 0.5 us while running
         initial begin

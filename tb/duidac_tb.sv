@@ -29,28 +29,7 @@ module duidac_tb;
     integer      reset_seed    = 2;
     realtime     last_rise, last_reset;
 
-    duidac_logic u_logic (
-        .clk  (clk),
-        .rst_n(rst_n),
-        .rng  (rng),
-        .code (code),
-        .t    (t),
-        .b    (b),
-        .rngq (rngq)
-    );
-
-    duidac_model u_model (
-        .vdd  (vdd),
-        .vss  (vss),
-        .iref (iref),
-        .vcm  (vcm),
-        .rng  (rngq),
-        .clk  (clk),
-        .rst_n(rst_n),
-        .t    (t),
-        .b    (b),
-        .iout (iout)
-    );
+    `include "duidac_pair.svh"
 
     // supplies and reference
     initial begin

@@ -3,7 +3,7 @@
 
 Inputs: the whole-DAC run's code sequence (benches/cosim/model_dac.hex: code 255 in the low range, then in
 the high range), its wrdata file (time, v(clk), output current) and the log of the model's run
-(tb/duidac_model_fs_tb.sv: lines 'model_fs_low_a = X' and 'model_fs_high_a = X'). The whole DAC's full
+(tb/duidac_model_tb.sv: lines 'model_fs_low_a = X' and 'model_fs_high_a = X'). The whole DAC's full
 scale in each range is its output current SAMPLE_BEFORE_S before the rising edge that changes the range,
 or before the end of the run for the last entry. For each range:
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """INL and DNL over mismatch samples from the model's code sweeps.
 
-Each input is the log of one sample's sweep (tb/duidac_model_codes_tb.sv with that sample's parameters):
+Each input is the log of one sample's sweep (tb/duidac_model_tb.sv +codes with that sample's parameters):
 lines 'RANGE CODE CURRENT' for RANGE low and high and every CODE 0..255, other lines ignored. For each
 sample and range, from the end points as in tools/linearity.py:
 

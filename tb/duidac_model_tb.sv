@@ -1,8 +1,8 @@
-// duidac model code sweep
+// duidac model runs
 
 `timescale 1ns/1ps
 
-module duidac_model_codes_tb;
+module duidac_model_tb;
 
     logic        clk = 1'b0, rst_n = 1'b0, rng = 1'b0;
     logic [7:0]  code = 8'd0;
@@ -12,8 +12,7 @@ module duidac_model_codes_tb;
     real         iout;
     real         vdd = 1.2, vss = 0.0, iref = 1.0e-6, vcm = 0.75;
 
-    duidac_logic logic_block (.clk, .rst_n, .rng, .code, .t, .b, .rngq);
-    duidac_model model (.vdd, .vss, .iref, .vcm, .rng(rngq), .clk, .rst_n, .t, .b, .iout);
+    `include "duidac_pair.svh"
 
     always #500 clk = ~clk;
 
@@ -27,12 +26,23 @@ module duidac_model_codes_tb;
         end
     endtask
 
+    // +codes: every code in both ranges (make model-records); otherwise code 255 on the timing of the
+    // model bench's whole-DAC run, read before the range change and 105 us after it
     initial begin
         #1200 rst_n = 1'b1;
-        sweep("low");
-        rng = 1'b1;
-        #300000;
-        sweep("high");
+        if ($test$plusargs("codes")) begin
+            sweep("low");
+            rng = 1'b1;
+            #300000;
+            sweep("high");
+        end else begin
+            code = 8'd255;
+            #22300;
+            $display("model_fs_low_a = %.9e", iout);
+            rng = 1'b1;
+            #106000;
+            $display("model_fs_high_a = %.9e", iout);
+        end
         $finish;
     end
 

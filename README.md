@@ -164,7 +164,7 @@ rising clock edge, half a period before the cells take the code registered with 
   `make flow` runs it into build/flow, and the flow bench (benches/flow.sh) also times the routed design at the
   slow and fast Liberty corners with 5 % derates (doc/flow.md).
 - `tb/`: the logic's self-checking testbench around the model (duidac_tb.sv), the reset test that fails on any
-  unknown output (duidac_reset_tb.sv), and the model's own sweeps for the model bench and model-records;
+  unknown output (duidac_reset_tb.sv), the model's own runs for the model bench and model-records (duidac_model_tb.sv), and the logic and model pair that they all include (duidac_pair.svh);
   `make logic` runs the first two (benches/logic.sh).
 - `benches/`: plain ngspice decks, one a bench. The top and supply benches are two decks each (top_high.sp and
   top_low.sp, supply_a.sp and supply_b.sp) with the set-up they share in whole_dac.inc; benches/halves.sh runs

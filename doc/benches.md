@@ -115,7 +115,7 @@ block run of the analog core with the codes held from static sources (benches/st
 the linearity bench), and tools/model_params.py turns its two ranges into the model's parameter file.
 benches/model_dac.sp is the whole DAC with its logic (benches/cosim/model_dac.hex): code 255 in the low range
 from 2 us, then in the high range from 25 us to the end of the run at 130 us. The model then runs in Icarus
-(tb/duidac_model_fs_tb.sv) on the same timing, and tools/model_compare.py prints fs_err_low_pct and
+(tb/duidac_model_tb.sv) on the same timing, and tools/model_compare.py prints fs_err_low_pct and
 fs_err_high_pct, the model's full scale against the whole DAC's as a share of the whole DAC's.
 
 ## Solver settings

@@ -131,7 +131,7 @@ The nets between blocks carry estimated wire loads (kit cparasitic), since the t
 The code and the range select are registered on the rising edge of clk. The analog latches resample t and b
 on the falling edge, half a period later, so a decoder glitch after the rising edge never reaches the array.
 rngq goes to the bias directly, so the range changes at the rising edge, half a period before the code
-registered with it. The bias then takes 70 to 82 us to settle (range_settle_us), against which the half
+registered with it. The bias then takes 69 to 82 us to settle (range_settle_us), against which the half
 period does not count. rst_n is an asynchronous active-low reset to code 0 and the low range, with every cell
 on the dump side, so a reset in the high range is followed by a range change after release.
 

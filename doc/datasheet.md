@@ -229,11 +229,11 @@ model_high of the results table).
 To use the model in a system simulation, instantiate duidac_logic and duidac_model, connect the model's rng
 to rngq, and give the parameter file as the PARAMS parameter or as the plusarg +duidac_params=FILE. Without a
 file the model uses the nominal currents (4 uA / 255 and 16 uA / 255 a unit, no cell errors).
-tb/duidac_model_codes_tb.sv shows the connection:
+tb/duidac_pair.svh, which tb/duidac_model_tb.sv includes, shows the connection:
 
 ```systemverilog
-duidac_logic logic_block (.clk, .rst_n, .rng, .code, .t, .b, .rngq);
-duidac_model model (.vdd, .vss, .iref, .vcm, .rng(rngq), .clk, .rst_n, .t, .b, .iout);
+duidac_logic u_logic (.clk, .rst_n, .rng, .code, .t, .b, .rngq);
+duidac_model u_model (.vdd, .vss, .iref, .vcm, .rng(rngq), .clk, .rst_n, .t, .b, .iout);
 ```
 
 ## Logic testbench and reset test

@@ -10,7 +10,7 @@ The flow bench does the same and then times the routed design:
 
 benches/flow.sh runs flow/flow.tcl, then flow/report.tcl, then tools/flow_report.py. The report
 reads 6_final.odb with the flow's 6_final.spef and the committed SDC, once with the slow Liberty
-and once with the fast Liberty, each in an openroad session of its own. It applies the 5 % derates
+and once with the fast Liberty, each in an openroad process of its own. It applies the 5 % derates
 (0.95 early, 1.05 late, on cells and nets) and fails on any unconstrained endpoint. It then writes
 build/flow/timing.txt. tools/flow_report.py prints the worst of the two corners. It also counts the
 violations in the router's 5_route_drc.rpt, which must agree with the router's own metrics.
