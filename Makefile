@@ -10,6 +10,7 @@
 #   make supply-full   the supply bench over all 256 codes at typical (about 73 CPU-minutes; outside CI)
 #   make crossings     the block benches at the six corner crossings (outside CI), into doc/crossings.md
 #   make psrr          supply rejection at the three corners (outside CI: no row of the specification)
+#   make noise         output current noise at the three corners (outside CI: no row of the specification)
 #   make ratio-mismatch  the range ratio and full scales over 30 mismatch samples at typical (outside CI)
 #   make model-records   INL and DNL of all 256 codes in both ranges over 30 mismatch samples, by the model (outside CI)
 #   make plots RUN=DIR   the datasheet's plots (doc/plots/) from a sign-off run and its model records
@@ -29,7 +30,7 @@ KLAYOUT     ?= klayout
 PDK_ROOT    ?= /opt/pdk
 LAYOUT_GDS  := build/layout/dac_array.gds
 
-.PHONY: all sim check test logic flow signoff layout supply-full crossings psrr ratio-mismatch model-records plots datasheet-tables clean
+.PHONY: all sim check test logic flow signoff layout supply-full crossings psrr noise ratio-mismatch model-records plots datasheet-tables clean
 all: cosim layout
 
 layout: $(LAYOUT_GDS)
@@ -100,6 +101,15 @@ psrr:
 	@for c in $(PSRR_CORNERS); do $(SIGNOFF) sim signoff/duidac.toml psrr --corner $$c --samples 0 \
 	  --out build/psrr/$$c > build/psrr/$$c.log 2>&1 & done; wait
 	@for c in $(PSRR_CORNERS); do echo "psrr at $$c:"; $(PYTHON) tools/psrr.py build/psrr/$$c/spec/psrr/$$c || exit 1; done
+
+# Output current noise at code 255, one run a corner, two runs at a time; the figures are printed by tools/noise.py.
+NOISE_CORNERS := tt slow_cold fast_hot
+noise: layout
+	@mkdir -p build/noise
+	@for c in $(NOISE_CORNERS); do echo $$c; done | \
+	xargs -P 2 -I {} sh -c 'echo "noise: {} started"; $(SIGNOFF) sim signoff/duidac.toml noise --corner {} --samples 0 \
+	  --out build/noise/{} > build/noise/{}.log 2>&1 || echo "noise: {} failed"'
+	@for c in $(NOISE_CORNERS); do echo "noise at $$c:"; $(PYTHON) tools/noise.py build/noise/$$c/spec/noise/$$c || exit 1; done
 
 # The range ratio over mismatch (design review R3): the compliance bench over 30 fixed-seed samples at tt,
 # then the spread of its figures (the full scale is 255 LSB).

@@ -5,7 +5,7 @@ Before any design work the plan (blocks, ports, operating points, budgets) was r
 hand calculation against the kit's figures; nothing was simulated then. Each finding below is a failing
 case of the plan, the fix the plan took, and the bench or run of this project that covers it, with what
 that run showed. A second review of the plan added case R2-1, and a review of the first cut that landed
-added R1 to R8, and the drawn array added L1; the rows below hold those that have a run so far. Figures name
+added R1 to R8, the drawn array added L1, and a review of the bias revision added B1 to B5; the rows below hold those that have a run so far. Figures name
 their run and say whether the array was its schematic or its extracted layout; the other blocks are always
 schematics with estimated wire loads. "CI run of 0eb701e" is `.ci/run` in a clean clone of that commit; hand
 runs are `signoff sim` runs of one bench.
@@ -229,6 +229,22 @@ runs are `signoff sim` runs of one bench.
        Hand runs of that first cut (psrr bench, schematic): 0.026 / 0.053 LSB per mV (high / low, tt), 0.031 /
        0.067 (slow_cold), 0.025 / 0.043 (fast_hot); dip 0.17 / 0.34 LSB (tt). Its loop bench at slow_cold
        still fell back at one operating point (doc/failures.md, 32), and its top bench was not run: open.
+   * - B1
+     - serious
+     - Output noise of the bias: at code 255, high range, tt, 77 pA/sqrt(Hz) at 1 kHz and 7.4 nA rms from 1 Hz
+       to 10 kHz, mostly flicker noise of the 1u/4u NMOS of the reference path. A goal of 10 pA/sqrt(Hz) from
+       1 kHz up cannot be met, since the line resistor, the 1 uA input stage and the array alone sum to 9.9.
+     - Goals of 15 pA/sqrt(Hz) (high range) and 7 (low) from 1 kHz up; the line resistor leaves the output path;
+       long stacks at low gm/I in the reference path. The noise bench (benches/noise.sp, tools/noise.py with its
+       tests, `make noise`, outside CI since no row holds it) prints the density at 10 Hz, 1 kHz, 10 kHz and
+       100 kHz, the rms from 1 to 20 Hz and from 1 Hz to 10 kHz and the three largest devices, a .noise
+       estimate with the reference current noiseless.
+     - `make noise` on the present bias (commit 8f13d69, extracted array, other blocks schematics, worst over vcm
+       0.65, 0.75 and 0.9 V): high range 707.9, 76.6, 37.3, 4.79 pA/sqrt(Hz) at 10 Hz, 1 kHz, 10 kHz,
+       100 kHz (tt), 3.87 nA rms from 1 to 20 Hz and 7.41 nA from 1 Hz to 10 kHz; low range 189.1, 23.0, 15.2,
+       1.97 pA/sqrt(Hz), 1.03 and 2.26 nA. slow_cold: 80.4 and 23.8 pA/sqrt(Hz) at 1 kHz, 7.76 and 2.33 nA;
+       fast_hot: 71.5 and 21.9, 6.93 and 2.15 nA. At 1 kHz, high range, tt, the reference path's xmns (56.7)
+       and the two input diodes xmi1 and xmi2 (27.9 each) give 81 % of the noise power. Open.
    * - R6
      - minor
      - rngq drives the bias directly, so the range changes at the rising edge, half a period before the

@@ -179,6 +179,9 @@ rising clock edge, half a period before the cells take the code registered with 
 - `crossings/duidac.toml`: the block benches at the six corner crossings (`make crossings`, outside CI).
 - `make psrr`: supply rejection at the three corners (benches/psrr.sp, tools/psrr.py; outside CI, since no row
   of the specification holds it; design review R5).
+- `make noise`: the output current's noise at code 255 in both ranges at the three corners (benches/noise.sp,
+  tools/noise.py; a .noise estimate with the reference current noiseless, outside CI, since no row of the
+  specification holds it).
 - `make ratio-mismatch`: the range ratio and both full scales over 30 mismatch samples at typical (outside CI;
   design review R3).
 - `doc/`: datasheet.md (the user guide, with plots in doc/plots/ from tools/plot_datasheet.py, `make plots`, and

@@ -98,6 +98,49 @@ The operating point's output current is printed (op_iout_RANGE_ua) for tools/psr
 that current / 255 and checks that the output is within 10 % of the range's full scale before it judges
 anything.
 
+## Noise bench (noise.sp, make noise)
+
+The analog core (duidac_an) sits at code 255 with the loop bench's sources, loads, starting guess and
+noopiter. Every q is held high and every qb low through 1 kOhm, and the TIA input is 1 kOhm to a source at vcm.
+Every resistor of the bench has noisy=0, and the reference current into iref is an ideal, noiseless source, so
+the figures are the IP's own noise. In use, the reference's own noise reaches the output multiplied by the
+mirror chain (16 in the high range, 4 in the low) and adds to these figures in power. The output current's noise
+is read as the noise voltage across the noiseless 1 kOhm (node iom, between the ammeter and the resistor,
+against the TIA source), and tools/noise.py divides it by 1 kOhm. The deck runs without KLU, because KLU
+breaks .noise.
+
+The bench runs the high range, then the low, each at vcm of 0.75 V (the output voltage of the bias's noise
+figures), 0.65 V and 0.9 V (alter). For each condition (hi_v075 to lo_v090) it writes:
+
+- op_iout_CONDITION_ua, the operating point's output current, in the log;
+- noise_CONDITION.dat, the output noise density from 1 Hz to 100 MHz at 20 points a decade (wrdata, frequency
+  and V/sqrt(Hz));
+- noise_devices_CONDITION_10hz.txt and _1khz.txt, a `print all` of a single-frequency noise run that lists
+  every device's share and its noise sources.
+
+The listings go to files, not to the log, because signoff reads every "name = number" line of the log as a
+figure. Each noise sweep makes a spectrum plot and an integral plot, while a single-frequency run makes the
+spectrum plot only, so the deck takes each sweep's spectrum from the plot before the current one.
+
+tools/noise.py prints, for each condition (RANGE_vVCM, for example hi_v075) and then as the worst (largest)
+of the three vcm values for each range (RANGE, for example hi):
+
+| figure | unit | meaning |
+|---|---|---|
+| _10hz_pa, _1khz_pa, _10khz_pa, _100khz_pa | pA/sqrt(Hz) | density at that frequency, interpolated in log-log between the sweep's points |
+| _rms_1_20hz_na, _rms_1hz_10khz_na | nA | rms over the band, with the power density integrated as a power law between neighbouring points (exact for white and 1/f segments) |
+| _max_from_1khz_pa | pA/sqrt(Hz) | the largest density from 1 kHz to the end of the sweep |
+| _10hz_deviceN_pa, _1khz_deviceN_pa | pA/sqrt(Hz) | the contribution of the Nth largest device (N = 1 to 3), with a line _10hz_deviceN: NAME that gives ngspice's device name |
+
+Before any figure, the tool checks the state. The run is refused (exit 1, with no figure) when the log shows a
+fallback to a transient operating point, when a condition's output is more than 10 % from its nominal full scale
+(255 x 62.5 nA or 255 x 15.625 nA), when a file is missing or garbled, or when a sweep does not span 1 Hz to
+100 kHz. A listing must also account for its total (the devices' powers within 2 % of the total power) and
+agree with the sweep at its frequency within 1 %.
+
+Every figure of this bench is an estimate from ngspice's .noise at the operating point, with the kit's noise
+models. ngspice's devices are silent in transient, so no transient bench checks these figures.
+
 ## Supply sweep (supply_full.sp, make supply-full)
 
 The supply bench (supply_a.sp and supply_b.sp) over all 256 codes in ascending order is a longer sweep, run
