@@ -11,7 +11,7 @@
 #   make crossings     the block benches at the six corner crossings (outside CI), into doc/crossings.md
 #   make psrr          supply rejection at the three corners (outside CI: no row of the specification)
 #   make noise         output current noise at the three corners (outside CI: no row of the specification)
-#   make ratio-mismatch  the range ratio and full scales over 30 mismatch samples at typical (outside CI)
+#   make ratio-mismatch  the range ratio and full scales over 30 mismatch samples at tt and fast_hot (outside CI)
 #   make model-records   INL and DNL of all 256 codes in both ranges over 30 mismatch samples, by the model (outside CI)
 #   make plots RUN=DIR   the datasheet's plots (doc/plots/) from a sign-off run and its model records
 #   make datasheet-tables RUN=DIR RUN_NAME=TEXT   the datasheet's tables from the same
@@ -111,12 +111,16 @@ noise: layout
 	  --out build/noise/{} > build/noise/{}.log 2>&1 || echo "noise: {} failed"'
 	@for c in $(NOISE_CORNERS); do echo "noise at $$c:"; $(PYTHON) tools/noise.py build/noise/$$c/spec/noise/$$c || exit 1; done
 
-# The range ratio over mismatch (design review R3): the compliance bench over 30 fixed-seed samples at tt,
-# then the spread of its figures (the full scale is 255 LSB).
+# The range ratio over mismatch (design review R3): the compliance bench over 30 fixed-seed samples at tt and
+# at fast_hot, one corner a run, side by side, then the spread of its figures (the full scale is 255 LSB).
+RATIO_CORNERS := tt fast_hot
 ratio-mismatch:
-	@mkdir -p build
-	$(SIGNOFF) sim signoff/duidac.toml compliance --corner tt --samples 30 --out build/ratio > build/ratio.log 2>&1
-	$(PYTHON) tools/sample_stats.py build/ratio/spec compliance fs_ratio lsb_high_na lsb_low_na
+	@mkdir -p build/ratio
+	@for c in $(RATIO_CORNERS); do echo "ratio-mismatch: compliance bench, 30 samples at $$c"; \
+	  ( $(SIGNOFF) sim signoff/duidac.toml compliance --corner $$c --samples 30 --out build/ratio/$$c \
+	    > build/ratio/$$c.log 2>&1 || echo "ratio-mismatch: the run at $$c failed (build/ratio/$$c.log)" ) & done; wait
+	@for c in $(RATIO_CORNERS); do echo "ratio-mismatch at $$c:"; \
+	  $(PYTHON) tools/sample_stats.py build/ratio/$$c/spec compliance fs_ratio lsb_high_na lsb_low_na || exit 1; done
 
 # Records too long for CI, by the model: each mismatch sample's cells from the linearity bench at
 # RECORDS_CORNER (30 fixed-seed samples, or the folders of an earlier run given as RECORDS_RUN), then all

@@ -62,10 +62,11 @@ Rqb19 qbs qb19 1k
 
 XDUT vdd 0 iref vcm rng q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18 qb19 iout dump duidac_an
 
-* starting guess for every operating point: the replica loop's top node, its gate and the gate line between
-* the two ranges' values. Without it the low range at code 255, vcm 0.65 V, ss, 1.32 V, -20 C fell back to a
-* transient operating point with 50.8 uA out (doc/failures.md, 27); tools/loops.py refuses such a run.
-.nodeset v(xdut.xbias.r)=0.72 v(xdut.xbias.vgr)=0.3 v(xdut.vbn)=0.3
+* starting guess for every operating point: the replica loop's top node r and the gate line vbn (the
+* replica's gate), between the two ranges' values. Without a guess the low range at code 255, vcm 0.65 V, ss,
+* 1.32 V, -20 C once fell back to a transient operating point (doc/failures.md, 27); tools/loops.py refuses
+* such a run.
+.nodeset v(xdut.xbias.r)=0.6 v(xdut.vbn)=0.3
 * noopiter: straight to gmin stepping, which every operating point here needed anyway; 40 % fewer Newton
 * iterations an operating point, the same figures (doc/failures.md 36)
 .option noopiter

@@ -64,7 +64,7 @@ Rqb19 qbs qb19 1k noisy=0
 XDUT vdd 0 iref vcm rng q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18 qb19 iout dump duidac_an
 
 * starting guess and gmin stepping as in the loop bench (benches/loop.sp)
-.nodeset v(xdut.xbias.r)=0.72 v(xdut.xbias.vgr)=0.3 v(xdut.vbn)=0.3
+.nodeset v(xdut.xbias.r)=0.6 v(xdut.vbn)=0.3
 .option noopiter
 
 .control

@@ -55,8 +55,9 @@ FS_TOLERANCE = 0.10
 ZERO_MAX_LSB = 0.1
 FALLBACK = "transient op"
 
-# Nominal decoupling of the voltage-injected nodes (dac_bias): cap_cmim 73 x 73 um on r, 115 x 115 um on vdrvh.
-NODE_CAP_F = {"bias": 8.0e-12, "buf": 19.8e-12}
+# Nominal decoupling of the voltage-injected nodes (dac_bias), by loop and range: on r, cap_cmim 124 x 124 um
+# in both ranges and two of 120 x 120 um more in the high range; on vdrvh, 115 x 115 um.
+NODE_CAP_F = {("bias", "hi"): 66.3e-12, ("bias", "lo"): 23.1e-12, ("buf", "hi"): 19.8e-12, ("buf", "lo"): 19.8e-12}
 
 
 class LoopsError(ValueError):
@@ -69,7 +70,7 @@ def check_sweep(path, freq):
                          f"{F_STOP_HZ:.4g} Hz (truncated or wrong analysis)")
 
 
-def measure_loop(path, loop):
+def measure_loop(path, loop, rng):
     """Figures of one file: the phase_margin.measure() dict, plus injerr_pct for the voltage-only loops."""
     freq, vecs = pm.read_wrdata(path, nvec=3)
     check_sweep(path, freq)
@@ -86,7 +87,7 @@ def measure_loop(path, loop):
         y_in = np.abs(i_probe / v_fwd) / (2 * np.pi * freq)  # effective input capacitance of the driven side
         c_in = float(np.exp(np.interp(math.log(f_w), np.log(freq), np.log(np.maximum(y_in, 1e-30)))))
         res["c_in_f"] = c_in
-        res["injerr_pct"] = 100.0 * c_in / NODE_CAP_F[loop]
+        res["injerr_pct"] = 100.0 * c_in / NODE_CAP_F[(loop, rng)]
     return res
 
 
@@ -134,7 +135,7 @@ def collect(folder):
                 errors.append(f"{path}: missing")
                 continue
             try:
-                results[(loop, cond)] = measure_loop(path, loop)
+                results[(loop, cond)] = measure_loop(path, loop, cond.split("_")[1])
             except (pm.PhaseMarginError, LoopsError) as exc:
                 errors.append(str(exc) if path in str(exc) else f"{path}: {exc}")
     return results, errors

@@ -183,8 +183,12 @@ class VoltageInjection(Base):
         figs = self.figures(r.stdout)
         for loop in ("bias", "buf"):
             self.assertAlmostEqual(figs[f"cin_{loop}_c0_hi_v065_ff"], 40.0, delta=0.4)
-            self.assertAlmostEqual(figs[f"injerr_{loop}_c0_hi_v065_pct"],
-                                   100 * c_in / loops.NODE_CAP_F[loop], delta=0.01 * 100 * c_in / 8e-12)
+            for rng in ("hi", "lo"):
+                want = 100 * c_in / loops.NODE_CAP_F[(loop, rng)]
+                self.assertAlmostEqual(figs[f"injerr_{loop}_c0_{rng}_v065_pct"], want, delta=0.01 * want)
+        # r carries the switched part of its capacitor in the high range only
+        self.assertAlmostEqual(figs["injerr_bias_c0_lo_v065_pct"] / figs["injerr_bias_c0_hi_v065_pct"],
+                               66.3 / 23.1, delta=0.01)
         self.assertNotIn("injerr_reg_c0_hi_v065_pct", figs)
 
     def test_swapped_sign_of_a_voltage_loop_fails(self):

@@ -27,26 +27,49 @@ its extracted netlist (build/extracted/dac_array.spice), which every bench simul
 
 ## Bias (dac_bias)
 
-iref (1 uA into the pin) enters a cascoded NMOS diode: two nbias units (1u/4u at 0.5 uA each, gate
-nb0 = nbias) under two cascode units (1u/1u, gate at iref). Its copies feed the following branches:
+The bias sets the array's gate line vbn through a replica loop, and also gives vbc (the cascodes' gate),
+vdrvh (the level stages' high level) and nbias (the regulator's tail). Its noise and its supply rejection are
+the output's, since every unit of the array mirrors the replica.
 
-- A mirror of identical PMOS units (2u/10u), in which 8 diode units share 0.5 uA, one array unit current
-  each. Each output has 4 units (high range) or 1 (low range), and rng switches the gates of 3 of them
-  between the diode node and vdd. The range ratio of 4 is the count 4/1.
-- A fixed PMOS mirror that passes 1 uA through an rppd chain, which sets node S of the replicas (0.17 V)
-  and node X of the switch replica (0.40 V). rppd spreads by 10 % over the corners, at 170 ppm/K.
+**Reference path.** iref (1 uA into the pin) enters a diode made of a long NMOS stack, eight 4u/10u devices in
+series (4u/80u), with no cascode. Three copies of the same stack take 1 uA each: two into a bank of eight
+large PMOS diode units (psl, 250 nA a unit) and one into a fixed PMOS diode (pf). Long stacks at 1 uA give the
+path low relative noise (its flicker noise falls with gate area, its white noise with gm/I), and the ratio
+from iref to full scale (16 in the high range, 4 in the low) passes that noise on. A fixed PMOS mirror from pf
+feeds the rppd chain, which sets node S of the replicas (sb, 0.17 V) and node X of the switch replica (xr,
+0.40 V), and the short NMOS diode nbs (2 uA), from which every short copy and nbias (through 10 kOhm) are
+taken.
 
-The replica loop is 4 array units under a cascode (gate vbc) and an on-switch replica (gate vref, so that the
-cascode drain sits at X as in the cells), fed by 4 or 1 PMOS units. An NMOS follower from the top node r
-drives the replica gate vgr, and a cap_cmim on r sets the dominant pole. The array's gate line vbn hangs on
-vgr through rppd (40 kOhm), a passive RC outside the loop. Vlb breaks the loop for the loop bench.
+**Feed and range ratio.** The replica's feed is eight PMOS units of the psl bank's size (each four 4u/10u
+devices in series, 250 nA). Two always feed the replica node r; the other six are steered at their drains,
+to r in the high range and to vss in the low range. The feed is 2 uA or 0.5 uA, and the range ratio of 4 is
+the count 8/2 of identical units. Every unit stays on in both ranges, so no gate is switched and no off-state
+leakage enters the ratio. The switch that is off has 0.4 V or more of cut-off.
 
-vbc comes from a diode of four cascode units whose source sb the chain holds at 0.17 V. An NMOS copy of the
-same PMOS feed takes that current out of sb again, so sb and xr do not move when the range changes.
+**Replica loop.** The replica is 32 array units (eight groups of four 2u/10u stacks) under a cascode (gate
+vbc) and an on-switch replica (gate vref), so its drain sits at node X as in the cells. A follower (20u/4u,
+12 uA) from r drives the replica's gate, and that gate is the array's gate line vbn itself. The line
+(about 120 pF) is inside the loop, so its leakage drops across nothing, and the follower's output
+resistance (about 6 kOhm) puts the line's pole near 200 kHz, three times the loop's crossover or more. The
+loop's dominant capacitance is on r, referenced to vss: 23 pF in both ranges and 43 pF more in the high range,
+where the replica's gm is 2.8 times larger, so that both ranges cross near one frequency. The high-range part
+is switched at its top plate by a transmission gate and, in the low range, parked on rp by a second one. rp
+is a diode copy of the follower that sits 20 to 40 mV below r's high-range level, so the plate returns with
+little charge to share. Vlb breaks the loop between r and the follower's gate for the loop bench.
 
-vdrvh comes from a replica switch (unit switches as a diode at unit current) on node xr (0.40 V), which gives
-vref = X + Vgs,sw. A 5T OTA and a PMOS pass (current-mirror output, ratio 16) copy vref to vdrvh, decoupled
-by cap_cmim. Vlbd breaks that buffer's loop at the OTA's feedback input gate.
+**Start-up kick.** With Cr to vss, r starts at 0 V, and 0.5 uA would take tens of microseconds to lift it.
+A kick NMOS from vdd into r (0.3u/10u) is driven by node kc, which compares a copy of the feed (1u/40u PMOS
+units of psl, 62.5 nA always and 187.5 nA more in the high range) with 24 array units on vbn. kc stays high
+until the replica carries about a sixth of its final current, then falls over about 2 us (0.2 pF on kc), so
+that the kick ends before r and the line overshoot. In steady state kc sits near vss and the kick device is
+0.4 V beyond cut-off. rst_n does not act on the bias.
+
+**vbc and vdrvh.** vbc comes from a diode of four cascode units whose source sb the chain holds at 0.17 V. An
+NMOS sink, fed from the same range-switched PMOS units as the diode, takes that current out of sb again, so
+sb and xr do not move when the range changes. vdrvh comes from a replica switch (unit switches as a diode at
+unit current) on node xr, which gives vref = X + Vgs,sw. A 5T OTA and a PMOS pass (current-mirror output,
+ratio 16) copy vref to vdrvh, decoupled by 19.8 pF of cap_cmim. Vlbd breaks that buffer's loop at the OTA's
+feedback input gate. 8 pF of cap_cmim decouple the bias's supply.
 
 No loop in the bias is self-biased. Every branch hangs on iref, so there is no zero-current state.
 
@@ -131,7 +154,7 @@ The nets between blocks carry estimated wire loads (kit cparasitic), since the t
 The code and the range select are registered on the rising edge of clk. The analog latches resample t and b
 on the falling edge, half a period later, so a decoder glitch after the rising edge never reaches the array.
 rngq goes to the bias directly, so the range changes at the rising edge, half a period before the code
-registered with it. The bias then takes 69 to 82 us to settle (range_settle_us), against which the half
+registered with it. The bias then takes about 10 us to settle (range_settle_us), against which the half
 period does not count. rst_n is an asynchronous active-low reset to code 0 and the low range, with every cell
 on the dump side, so a reset in the high range is followed by a range change after release.
 

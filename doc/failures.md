@@ -358,3 +358,46 @@ met there (hand runs, schematic unless named):
     after 100 ns and after one clock pulse while the retimed cells were all unknown. The reset test does not
     judge that case, since it checks the output after reset. Fix: the model starts with a NaN output, which
     the first reset or falling clock edge replaces, so an unknown state shows in a system simulation.
+
+## Revised bias (low noise, supply rejection, range ratio)
+
+The bias was drawn anew after architecture section 9: long reference stacks, a feed of 8 large PMOS units
+steered at their drains, a 32-unit replica whose gate is the gate line, Cr to vss switched with rng and a
+power-on kick. A first build of it (commit 36062a3, not in this repository) met every locked row in its CI
+run where a figure came out, but did not land, for the reason in item 49.
+
+49. **Transient benches stopped during the supply ramp at slow_cold.** In the CI run of 36062a3 the
+    linearity bench stopped with "timestep too small ... trouble with node vdd" at its nominal slow_cold run
+    and in 17 of the 30 samples. Hand runs of the linearity bench at slow_cold on this bias (nominal and the
+    30 samples, one ngspice thread each): the stops fall at three fixed moments of the power-up, whatever
+    else changes. They are at 0.199 us (high range, supply at 21 mV), 4.54 to 4.55 us (low range, supply at
+    0.49 V) and 24.6 to 24.9 us (high range, while kc, the kick comparator's node, falls from 1.05 V to
+    0.5 V). Runs of one failing deck, each with one change:
+    - the stop went away with the kit's MIM on kc or on rc replaced by an ideal capacitor, with Ck five
+      times larger, with either half of rc's park switch removed, with tstep 0.1 us instead of 0.5 us,
+      with tmax 0.2 us, or with chgtol 3e-13 or 1e-13 (39 % and 50 % more time in the low range alone);
+    - it stayed, at the same moment, with the kick device's gate tied to vss, with Ck, Cr1 or the supply
+      decap removed, with Rsup 10 Ohm, with itl4 40, and with an NMOS capacitor on kc;
+    - ngspice's sparse solver in place of KLU ran through in four of six failing samples and stopped at
+      the same moments in the other two.
+    Once the step falls towards 1e-15 s Newton never converges again, so the collapse follows the first
+    rejected steps rather than causing them. Cause: not isolated further than those moments and nodes. A
+    DC sweep of the supply through them (0.40 to 0.60 V, 0.5 mV steps) is smooth. Fix: the static-code
+    benches (linearity, the array bench and the model's block run, through benches/static_codes.inc)
+    start from the DC operating point at full supply, with the loop bench's nodeset and gmin stepping, and
+    hold code 0 for 30 us before the first step. Power-up is the startup bench's case. All 31 slow_cold
+    runs then ran through, and sample 1 read the same DNL and INL as from the ramp within 0.00002 LSB. The
+    runs are 120 us shorter. tools/linearity.py still refuses a run whose state is off (dump node, full
+    scale, check codes).
+50. **The park switch of rc, taken down to its PMOS half, left rc unparked after power-up.** The NMOS half was
+    removed while item 49 was searched, since one stop sat where it turned on. The design review of the
+    revised bias (B7) then read, at fast_hot, rc at 0.172 V 39 us after the ramp against 0.419 V parked: rp
+    sits near 0.42 V there, where the PMOS half (gate at vss) is near cut-off. Fix: the transmission gate is
+    back. The NMOS half carries the park at fast_hot and the PMOS half at slow_cold (rp near 0.69 V).
+51. **The reference copies left saturation at ss, 1.08 V, 85 C.** The design review (B6) read psl at 0.464 V
+    and pf at 0.468 V there, with the top device of each 2u/80u copy at 0.142 V against 0.232 V of vdss.
+    The psrr bench at that condition (slow_cold with temp=85, hand run) read 0.104 LSB/mV at 100 Hz, 0.125
+    (high range) and 0.193 LSB/mV (low range) at worst, and 1.50 and 2.06 LSB in the 10 mV dip. Cause: at
+    2u the long stacks run at a high inversion coefficient, and their vdss is large. Fix: 4u/80u stacks.
+    The same run then read 0.044 and 0.065 LSB/mV at worst and 0.35 and 0.43 LSB in the dip; 8u/80u read
+    the same within 0.001 LSB/mV, so 4u was kept.
