@@ -15,6 +15,8 @@
 #   make model-records   INL and DNL of all 256 codes in both ranges over 30 mismatch samples, by the model (outside CI)
 #   make plots RUN=DIR   the datasheet's plots (doc/plots/) from a sign-off run and its model records
 #   make datasheet-tables RUN=DIR RUN_NAME=TEXT   the datasheet's tables from the same
+#   make noise-plots NOISE_RUN=TEXT PSRR_RUN=TEXT    noise.png and psrr.png from build/noise and build/psrr
+#   make noise-tables NOISE_RUN=TEXT PSRR_RUN=TEXT   the datasheet's noise and supply-rejection tables from the same
 #
 # signoff is the project's sign-off command (installed on the machine); only its verdict SIGNOFF PASS is signed off.
 
@@ -30,7 +32,7 @@ KLAYOUT     ?= klayout
 PDK_ROOT    ?= /opt/pdk
 LAYOUT_GDS  := build/layout/dac_array.gds
 
-.PHONY: all sim check test logic flow signoff layout supply-full crossings psrr noise ratio-mismatch model-records plots datasheet-tables clean
+.PHONY: all sim check test logic flow signoff layout supply-full crossings psrr noise ratio-mismatch model-records plots datasheet-tables noise-plots noise-tables clean
 all: cosim layout
 
 layout: $(LAYOUT_GDS)
@@ -152,6 +154,20 @@ plots:
 datasheet-tables:
 	@[ -n "$(RUN_NAME)" ] || { echo 'datasheet-tables: name the run, e.g. RUN_NAME="CI run of 4204227"'; exit 2; }
 	$(PYTHON) tools/datasheet_tables.py $(RUN) doc/datasheet.md records=$(RECORDS_DIR) "run=$(RUN_NAME)"
+
+# The noise and supply-rejection plots and tables from make noise and make psrr. Name each run, for example
+# NOISE_RUN="make noise on commit abc1234"; a run left unnamed is left out.
+NOISE_RUN ?=
+PSRR_RUN  ?=
+NOISE_OPTIONS = $(if $(NOISE_RUN),noise=build/noise "noise_run=$(NOISE_RUN)") \
+                $(if $(PSRR_RUN),psrr=build/psrr "psrr_run=$(PSRR_RUN)")
+noise-plots:
+	@[ -n "$(NOISE_RUN)$(PSRR_RUN)" ] || { echo 'noise-plots: name a run, e.g. NOISE_RUN="make noise on commit abc1234"'; exit 2; }
+	$(PYTHON) tools/plot_datasheet.py $(NOISE_OPTIONS)
+
+noise-tables:
+	@[ -n "$(NOISE_RUN)$(PSRR_RUN)" ] || { echo 'noise-tables: name a run, e.g. PSRR_RUN="make psrr on commit abc1234"'; exit 2; }
+	$(PYTHON) tools/datasheet_tables.py doc/datasheet.md $(NOISE_OPTIONS)
 
 clean:
 	rm -rf build

@@ -1,14 +1,19 @@
 #!/usr/bin/env python3
 """Datasheet tables: writes the results and mismatch tables of doc/datasheet.md between the markers
-<!-- results: begin --> / <!-- results: end --> and <!-- mismatch: begin --> / <!-- mismatch: end -->.
+<!-- results: begin --> / <!-- results: end --> and <!-- mismatch: begin --> / <!-- mismatch: end -->, and
+the noise and supply-rejection tables between <!-- noise: ... --> and <!-- psrr: ... -->.
 
 Reads, from a sign-off run in ROOT: build/signoff/duidac/report.json and spec/values.csv,
 build/signoff/dac_array/report.json and spec/values.csv, and the limits that they were judged against
 (signoff/duidac.limits.toml, signoff/dac_array.limits.toml); from RECORDS (ROOT/build/records unless given),
 the summary.txt and params_1.txt of make model-records. RUN names the run in the tables, for example
-run="CI run of 4204227". Exits non-zero, changing nothing, on a missing or garbled input or marker.
+run="CI run of 4204227". NOISE and PSRR are the folders of make noise and make psrr (build/noise,
+build/psrr), each holding CORNER/spec/BENCH/CORNER/ for tt, slow_cold and fast_hot, named by NOISE_RUN and
+PSRR_RUN. Without ROOT only the noise and supply-rejection tables are written; the markers of a table whose
+run is not given are left alone. Exits non-zero, changing nothing, on a missing or garbled input or marker.
 
-usage: datasheet_tables.py ROOT DATASHEET run=TEXT [records=DIR]
+usage: datasheet_tables.py [ROOT] DATASHEET [run=TEXT] [records=DIR] [noise=DIR noise_run=TEXT]
+                           [psrr=DIR psrr_run=TEXT]
 """
 
 import csv
@@ -19,8 +24,17 @@ import sys
 import tomllib
 from pathlib import Path
 
+import noise
+import psrr
+
 RESULTS = ("<!-- results: begin -->", "<!-- results: end -->")
 MISMATCH = ("<!-- mismatch: begin -->", "<!-- mismatch: end -->")
+NOISE = ("<!-- noise: begin -->", "<!-- noise: end -->")
+PSRR = ("<!-- psrr: begin -->", "<!-- psrr: end -->")
+BENCH_CORNERS = ("tt", "slow_cold", "fast_hot")
+RANGE_NAMES = {"hi": "high (16 uA)", "lo": "low (4 uA)"}
+NOISE_NOTE = "estimate from .noise, reference current noiseless"
+EXTRACTED_ARRAY = re.compile(r"^\* dac_array, extracted by ", re.M)
 CONFIGS = ("duidac", "dac_array")
 NOT_MEASURED = "not measured"
 TRANSISTORS = "extracted array, other blocks schematic"
@@ -279,6 +293,110 @@ def mismatch_block(root, records, run):
     ]
 
 
+# noise and supply-rejection runs
+
+def corner_folder(base, bench, corner):
+    return Path(base) / corner / "spec" / bench / corner
+
+
+def checked(folder, measure):
+    """measure(folder), with a missing or garbled file as a ValueError that names it."""
+    try:
+        return measure(str(folder))
+    except OSError as error:
+        raise ValueError(f"{error.filename or folder}: {error.strerror}") from None
+    except ValueError as error:
+        if str(folder) in str(error):
+            raise
+        raise ValueError(f"{folder}: {error}") from None
+
+
+def simulated(base, bench):
+    """What the corners of a run simulated, from the cells.spice of each; every corner must agree."""
+    found = {}
+    for corner in BENCH_CORNERS:
+        path = corner_folder(base, bench, corner) / "cells.spice"
+        try:
+            text = path.read_text(errors="replace")
+        except OSError as error:
+            raise ValueError(f"{path}: {error.strerror}") from None
+        if not text.startswith(f"* The cells of bench {bench}"):
+            raise ValueError(f"{path}: not the cells of bench {bench}")
+        found[corner] = TRANSISTORS if EXTRACTED_ARRAY.search(text) else "every block schematic"
+    if len(set(found.values())) != 1:
+        raise ValueError(f"{base}: the corners simulated different netlists: {found}")
+    return found["tt"]
+
+
+def noise_figures(base):
+    """{corner: {figure: value}} of tools/noise.py for each corner of a make noise run."""
+    figures = {}
+    for corner in BENCH_CORNERS:
+        folder = corner_folder(base, "noise", corner)
+        print(f"datasheet_tables: noise at {corner} from {folder}")
+        figures[corner] = {name: value for name, value, _ in checked(folder, noise.measure)}
+    return figures
+
+
+def psrr_figures(base):
+    """{corner: {figure: value}} of tools/psrr.py for each corner of a make psrr run."""
+    figures = {}
+    for corner in BENCH_CORNERS:
+        folder = corner_folder(base, "psrr", corner)
+        print(f"datasheet_tables: supply rejection at {corner} from {folder}")
+        figures[corner] = dict(checked(folder, psrr.measure))
+    return figures
+
+
+def frequency_text(hertz):
+    for scale, unit in ((1e6, "MHz"), (1e3, "kHz")):
+        if hertz >= scale:
+            return f"{hertz / scale:.3g} {unit}"
+    return f"{hertz:.3g} Hz"
+
+
+def noise_block(base, run):
+    figures = noise_figures(base)
+    source = simulated(base, "noise")
+    spots = [label for label, _ in noise.SPOTS]
+    bands = [label for label, _, _ in noise.BANDS]
+    rows = []
+    for corner in BENCH_CORNERS:
+        for rng in noise.RANGES:
+            values = [figures[corner][f"{rng}_{label}_pa"] for label in spots]
+            values.append(figures[corner][f"{rng}_max_from_1khz_pa"])
+            values += [figures[corner][f"{rng}_rms_{label}_na"] for label in bands]
+            rows.append((corner, RANGE_NAMES[rng], *(f"{value:.3g}" for value in values)))
+    volts = [f"{int(vcm) / 100:g}" for vcm in sorted(noise.VCMS)]
+    vcms = f"{', '.join(volts[:-1])} and {volts[-1]}"
+    return [
+        f"From {run} ({source}), at code 255: {NOISE_NOTE}. Each figure is the worst of vcm {vcms} V. "
+        "Densities are in pA/sqrt(Hz) and rms values in nA.",
+        "",
+        *table(("Corner", "Range", "10 Hz", "1 kHz", "10 kHz", "100 kHz", "Largest from 1 kHz",
+                "rms 1 to 20 Hz", "rms 1 Hz to 10 kHz"), rows),
+    ]
+
+
+def psrr_block(base, run):
+    figures = psrr_figures(base)
+    source = simulated(base, "psrr")
+    rows = []
+    for corner in BENCH_CORNERS:
+        for rng in psrr.RANGES:
+            found = figures[corner]
+            rows.append((corner, RANGE_NAMES[rng], f"{found[f'ac_worst_{rng}_lsb_per_mv']:.3g}",
+                         frequency_text(found[f"ac_worst_{rng}_hz"]), f"{found[f'ac_100hz_{rng}_lsb_per_mv']:.3g}",
+                         f"{found[f'dip_peak_{rng}_lsb']:.3g}"))
+    return [
+        f"From {run} ({source}), at code 255 with the supply driven through 1 Ohm. The sensitivity is the "
+        "change of the output current per mV of supply, swept from 100 Hz to 10 MHz. The dip peak is the largest "
+        "output error during and after a 10 mV, 30 us dip of the supply.",
+        "",
+        *table(("Corner", "Range", "Worst (LSB/mV)", "At", "At 100 Hz (LSB/mV)", "Dip peak (LSB)"), rows),
+    ]
+
+
 def replace(text, markers, block):
     begin, end = markers
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
@@ -287,25 +405,60 @@ def replace(text, markers, block):
     return re.sub(re.escape(begin) + ".*?" + re.escape(end), lambda _: new, text, flags=re.S)
 
 
+def parse(argv, keys):
+    """(positional words, {key: value}): the words come first, each key at most once and not empty."""
+    words = []
+    while len(words) < len(argv) and "=" not in argv[len(words)]:
+        words.append(argv[len(words)])
+    options = {}
+    for word in argv[len(words):]:
+        key, sep, value = word.partition("=")
+        if not sep or key not in keys or key in options or not value:
+            return None
+        options[key] = value
+    return words, options
+
+
 def main(argv):
-    options = dict(word.split("=", 1) for word in argv[2:] if "=" in word)
-    if len(argv) < 2 or len(options) != len(argv) - 2 or set(options) - {"run", "records"} or not options.get("run"):
-        print("usage: datasheet_tables.py ROOT DATASHEET run=TEXT [records=DIR]", file=sys.stderr)
+    usage = ("usage: datasheet_tables.py [ROOT] DATASHEET [run=TEXT] [records=DIR] [noise=DIR noise_run=TEXT] "
+             "[psrr=DIR psrr_run=TEXT]")
+    parsed = parse(argv, {"run", "records", "noise", "noise_run", "psrr", "psrr_run"})
+    words, options = parsed or ([], {})
+    signoff = len(words) == 2
+    paired = all((bench in options) == (f"{bench}_run" in options) for bench in ("noise", "psrr"))
+    if signoff:
+        enough = "run" in options
+    else:
+        enough = ("noise" in options or "psrr" in options) and not {"run", "records"} & set(options)
+    if parsed is None or len(words) not in (1, 2) or not paired or not enough:
+        print(usage, file=sys.stderr)
         return 2
-    root, datasheet = Path(argv[0]), Path(argv[1])
-    records = Path(options.get("records", root / "build/records"))
+    datasheet = Path(words[-1])
+
+    # Check every marker that will be written, then build every table before writing.
+    writes = []
+    if signoff:
+        root = Path(words[0])
+        records = Path(options.get("records", root / "build/records"))
+        writes += [(RESULTS, lambda: results_block(root, options["run"])),
+                   (MISMATCH, lambda: mismatch_block(root, records, options["run"]))]
+    if "noise" in options:
+        writes.append((NOISE, lambda: noise_block(options["noise"], options["noise_run"])))
+    if "psrr" in options:
+        writes.append((PSRR, lambda: psrr_block(options["psrr"], options["psrr_run"])))
     try:
         try:
             text = datasheet.read_text()
         except OSError as error:
             raise ValueError(f"{datasheet}: {error.strerror}") from None
-        for markers in (RESULTS, MISMATCH):
+        for markers, _ in writes:
             try:
                 replace(text, markers, [])
             except ValueError as error:
                 raise ValueError(f"{datasheet}: {error}") from None
-        text = replace(text, RESULTS, results_block(root, options["run"]))
-        text = replace(text, MISMATCH, mismatch_block(root, records, options["run"]))
+        blocks = [(markers, build()) for markers, build in writes]
+        for markers, block in blocks:
+            text = replace(text, markers, block)
     except ValueError as error:
         print(f"datasheet_tables: error: {error}", file=sys.stderr)
         return 1

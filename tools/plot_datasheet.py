@@ -3,9 +3,10 @@
 sign-off run's files under ROOT/build/signoff/duidac/spec/ (linearity/tt/lin_*.dat, compliance/CORNER/comp_*.dat,
 settle/CORNER/settle.dat, startup/tt/startup.dat, loop/tt/*.dat, with ROOT/benches/cosim/settle.hex and
 startup.hex) and from the model records of make model-records (RECORDS/records.csv and params_1.txt, RECORDS
-being ROOT/build/records unless given).
+being ROOT/build/records unless given). noise.png and psrr.png are written only from the folders of make noise
+and make psrr given as NOISE and PSRR (build/noise, build/psrr); without ROOT, only those two.
 
-usage: plot_datasheet.py ROOT [records=DIR] [run=TEXT]
+usage: plot_datasheet.py [ROOT] [records=DIR] [run=TEXT] [noise=DIR noise_run=TEXT] [psrr=DIR psrr_run=TEXT]
 """
 
 import csv
@@ -25,11 +26,14 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import compliance  # noqa: E402
 import linearity  # noqa: E402
 import loops  # noqa: E402
+import noise  # noqa: E402
 import phase_margin  # noqa: E402
+import psrr  # noqa: E402
 import settling  # noqa: E402
 import startup  # noqa: E402
 from cosim_wave import edges, read_codes, read_wave, value_at  # noqa: E402
-from datasheet_tables import records_source  # noqa: E402
+from datasheet_tables import (BENCH_CORNERS, NOISE_NOTE, checked, corner_folder, parse,  # noqa: E402
+                              records_source, simulated)
 
 PROJECT = Path(__file__).resolve().parent.parent
 PLOTS = PROJECT / "doc" / "plots"
@@ -47,6 +51,14 @@ TRANSISTOR_NOTE = f"Transistors: {TRANSISTORS}."
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 LOOP_NAMES = {"reg": "dump-node regulator", "bias": "bias replica loop", "buf": "vdrvh buffer"}
 SETTLE_WINDOW_S = (-5e-9, 40e-9)
+RANGE_TITLES = {"hi": "high range (16 uA)", "lo": "low range (4 uA)"}
+RANGE_STYLES = {"hi": "-", "lo": "--"}
+ELECTRON = 1.602176634e-19
+NOISE_GOAL_PA = {"hi": 15.0, "lo": 7.0}
+NOISE_GOAL_FROM_HZ = 1e3
+NOISE_BAND_HZ = (1.0, 1e5)
+PSRR_GOAL_LSB_PER_MV = 0.1
+DIP_GOAL_LSB = 1.0
 
 
 def named(path, function, *args):
@@ -190,6 +202,39 @@ def worst_loops(folder):
         freq, gain = loop_gain(folder / f"{loop}_{condition}.dat", loop)
         found[loop] = (condition, results[(loop, condition)]["pm_deg"], results[(loop, condition)]["crossings"],
                        freq, gain)
+    return found
+
+
+def noise_curves(base):
+    """{corner: {range: (vcm, frequency, density)}} at the vcm whose density at 1 kHz is largest."""
+    found = {}
+    for corner in BENCH_CORNERS:
+        folder = corner_folder(base, "noise", corner)
+        checked(folder, noise.measure)
+        found[corner] = {}
+        for rng in noise.RANGES:
+            spectra = {}
+            for vcm in noise.VCMS:
+                path = folder / f"noise_{noise.condition_name(rng, vcm)}.dat"
+                spectra[vcm] = checked(path, noise.read_spectrum)
+            worst = max(noise.VCMS, key=lambda vcm: noise.density_at(*spectra[vcm], noise.PEAK_FROM))
+            found[corner][rng] = (worst, *spectra[worst])
+    return found
+
+
+def psrr_curves(base):
+    """{corner: {range: (frequency, LSB per mV, time, dip error in LSB)}}."""
+    found = {}
+    for corner in BENCH_CORNERS:
+        folder = corner_folder(base, "psrr", corner)
+        checked(folder, psrr.measure)
+        currents = checked(folder / "run.log", psrr.read_currents)
+        found[corner] = {}
+        for rng in psrr.RANGES:
+            lsb = currents[rng] / 255
+            ac = checked(folder / f"psrr_ac_{rng}.dat", lambda path: psrr.read_table(path, 3))
+            dip = checked(folder / f"psrr_dip_{rng}.dat", lambda path: psrr.read_table(path, 2))
+            found[corner][rng] = (ac[:, 0], psrr.per_mv(ac, lsb), *psrr.dip_error(dip, lsb))
     return found
 
 
@@ -365,28 +410,116 @@ def plot_loops(pyplot, data, run):
     return save(pyplot, figure, "loops.png")
 
 
+def vcm_text(vcm):
+    return f"{int(vcm) / 100:g}"
+
+
+def plot_noise(pyplot, data, run):
+    curves, source = data["noise"]
+    figure, axes = pyplot.subplots(2, 1, figsize=SIZE_IN, sharex=True, layout="constrained")
+    for axis, rng in zip(axes, noise.RANGES):
+        for corner in BENCH_CORNERS:
+            vcm, freq, density = curves[corner][rng]
+            band = (freq >= NOISE_BAND_HZ[0] * 0.999) & (freq <= NOISE_BAND_HZ[1] * 1.001)
+            axis.loglog(freq[band], density[band] * 1e12, color=COLOURS[corner], linewidth=1.0,
+                        label=f"{corner}, vcm {vcm_text(vcm)} V")
+        goal = NOISE_GOAL_PA[rng]
+        axis.plot([NOISE_GOAL_FROM_HZ, NOISE_BAND_HZ[1]], [goal, goal], "--", color="black", linewidth=1.2,
+                  label=f"goal from 1 kHz: {goal:g}")
+        full_scale = noise.FS_NOMINAL[rng]
+        floor = math.sqrt(2 * ELECTRON * full_scale) * 1e12
+        axis.axhline(floor, linestyle=":", color="black", linewidth=1.2,
+                     label=f"sqrt(2 q I_FS), {full_scale * 1e6:.2f} uA: {floor:.2f}")
+        axis.set_title(RANGE_TITLES[rng], fontsize=9, loc="left")
+        axis.set_ylabel("pA/sqrt(Hz)")
+        axis.set_xlim(*NOISE_BAND_HZ)
+        axis.set_ylim(bottom=floor / 2)
+        axis.legend(loc="upper right", ncol=2)
+    axes[-1].set_xlabel("frequency (Hz)")
+    footer(figure, f"{run}. Noise bench, code 255, each curve at the vcm of its largest density at 1 kHz, "
+                   f"{NOISE_NOTE}. Transistors: {source}.")
+    return save(pyplot, figure, "noise.png")
+
+
+def plot_psrr(pyplot, data, run):
+    curves, source = data["psrr"]
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=SIZE_IN, layout="constrained")
+    for corner in BENCH_CORNERS:
+        for rng in psrr.RANGES:
+            freq, per_mv = curves[corner][rng][:2]
+            top.loglog(freq, per_mv, RANGE_STYLES[rng], color=COLOURS[corner], linewidth=1.0,
+                       label=f"{corner}, {RANGE_TITLES[rng].split(' (')[0]}")
+    top.axhline(PSRR_GOAL_LSB_PER_MV, linestyle="--", color="black", linewidth=1.2,
+                label=f"goal: {PSRR_GOAL_LSB_PER_MV:g} LSB/mV")
+    lowest = min(curves[corner][rng][1].min() for corner in BENCH_CORNERS for rng in psrr.RANGES)
+    top.set_xlim(psrr.F_START, psrr.F_STOP)
+    top.set_ylim(bottom=min(lowest, PSRR_GOAL_LSB_PER_MV) / 2)
+    top.set_xlabel("supply frequency (Hz)")
+    top.set_ylabel("|output change| (LSB/mV)")
+    figure.legend(*top.get_legend_handles_labels(), loc="outside upper center", ncol=4)
+    for rng in psrr.RANGES:
+        time, error = curves["tt"][rng][2:]
+        shown = time >= psrr.REF_WINDOW[0]
+        bottom.plot(time[shown] * 1e6, error[shown], RANGE_STYLES[rng], color=COLOURS["tt"], linewidth=1.0,
+                    label=f"tt, {RANGE_TITLES[rng].split(' (')[0]}")
+    for level in (-DIP_GOAL_LSB, DIP_GOAL_LSB):
+        bottom.axhline(level, linestyle="--", color="black", linewidth=1.2,
+                       label=f"goal: +/-{DIP_GOAL_LSB:g} LSB" if level > 0 else None)
+    bottom.set_xlim(psrr.REF_WINDOW[0] * 1e6, time[-1] * 1e6)
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("output error (LSB)")
+    bottom.legend(loc="best", ncol=3)
+    footer(figure, f"{run}. PSRR bench, code 255, supply through 1 Ohm, reference from its own clean supply. "
+                   f"Bottom: the supply 10 mV low from 21 to 51 us (1 us ramps). Transistors: {source}.")
+    return save(pyplot, figure, "psrr.png")
+
+
 def main(argv):
-    options = dict(word.split("=", 1) for word in argv[1:] if "=" in word)
-    if not argv or "=" in argv[0] or len(options) != len(argv) - 1 or set(options) - {"records", "run"}:
-        print("usage: plot_datasheet.py ROOT [records=DIR] [run=TEXT]", file=sys.stderr)
+    usage = ("usage: plot_datasheet.py [ROOT] [records=DIR] [run=TEXT] [noise=DIR noise_run=TEXT] "
+             "[psrr=DIR psrr_run=TEXT]")
+    parsed = parse(argv, {"records", "run", "noise", "noise_run", "psrr", "psrr_run"})
+    words, options = parsed or ([], {})
+    paired = all((bench in options) == (f"{bench}_run" in options) for bench in ("noise", "psrr"))
+    if words:
+        enough = True
+    else:
+        enough = ("noise" in options or "psrr" in options) and not {"records", "run"} & set(options)
+    if parsed is None or len(words) > 1 or not paired or not enough:
+        print(usage, file=sys.stderr)
         return 2
-    root = Path(argv[0])
-    records = Path(options.get("records", root / "build/records"))
-    run = options.get("run", f"Sign-off run in {root.resolve()}")
+
+    # Read and check every input before any plot is written.
     try:
-        data = collect(root, records)
+        data = {}
+        if words:
+            root = Path(words[0])
+            records = Path(options.get("records", root / "build/records"))
+            data = collect(root, records)
+        if "noise" in options:
+            print(f"plot_datasheet: noise bench from {options['noise']}")
+            data["noise"] = (noise_curves(options["noise"]), simulated(options["noise"], "noise"))
+        if "psrr" in options:
+            print(f"plot_datasheet: psrr bench from {options['psrr']}")
+            data["psrr"] = (psrr_curves(options["psrr"]), simulated(options["psrr"], "psrr"))
     except ValueError as error:
         print(f"plot_datasheet: error: {error}", file=sys.stderr)
         return 1
+
     try:
         pyplot = load_pyplot()
         PLOTS.mkdir(parents=True, exist_ok=True)
-        for kind in ("inl", "dnl"):
-            plot_linearity(pyplot, data, run, kind)
-        plot_compliance(pyplot, data, run)
-        plot_settle(pyplot, data, run)
-        plot_startup(pyplot, data, run)
-        plot_loops(pyplot, data, run)
+        if words:
+            run = options.get("run", f"Sign-off run in {root.resolve()}")
+            for kind in ("inl", "dnl"):
+                plot_linearity(pyplot, data, run, kind)
+            plot_compliance(pyplot, data, run)
+            plot_settle(pyplot, data, run)
+            plot_startup(pyplot, data, run)
+            plot_loops(pyplot, data, run)
+        if "noise" in data:
+            plot_noise(pyplot, data, options["noise_run"])
+        if "psrr" in data:
+            plot_psrr(pyplot, data, options["psrr_run"])
     except (ImportError, OSError, RuntimeError) as error:
         print(f"plot_datasheet: error: {error}", file=sys.stderr)
         return 1

@@ -81,13 +81,18 @@ def ac_figures(data, lsb):
         raise ValueError("AC frequencies do not rise")
     if freq[0] > F_START * 1.001 or freq[-1] < F_STOP * 0.999:
         raise ValueError(f"AC sweep {freq[0]:.4g} to {freq[-1]:.4g} Hz does not span {F_START:g} to {F_STOP:g}")
-    per_mv = np.hypot(data[:, 1], data[:, 2]) * 1e-3 / lsb
-    worst = int(np.argmax(per_mv))
-    return float(per_mv[worst]), float(freq[worst]), float(per_mv[0])
+    curve = per_mv(data, lsb)
+    worst = int(np.argmax(curve))
+    return float(curve[worst]), float(freq[worst]), float(curve[0])
 
 
-def dip_peak(data, lsb):
-    """Largest |i - reference| after DIP_FROM, in LSB; the reference must be flat."""
+def per_mv(data, lsb):
+    """|i(vio)| per mV of supply, in LSB, at each point of an AC table f, re, im."""
+    return np.hypot(data[:, 1], data[:, 2]) * 1e-3 / lsb
+
+
+def dip_error(data, lsb):
+    """(time, i - reference in LSB) of a transient table; the reference must be flat."""
     time, cur = data[:, 0], data[:, 1]
     if np.any(np.diff(time) <= 0):
         raise ValueError("transient times do not rise")
@@ -99,8 +104,13 @@ def dip_peak(data, lsb):
     ref = cur[window]
     if (ref.max() - ref.min()) / lsb > FLAT_MAX_LSB:
         raise ValueError(f"output moves by {(ref.max() - ref.min()) / lsb:.3f} LSB before the dip: not settled")
-    after = time >= DIP_FROM
-    return float(np.max(np.abs(cur[after] - ref.mean())) / lsb)
+    return time, (cur - ref.mean()) / lsb
+
+
+def dip_peak(data, lsb):
+    """Largest |i - reference| after DIP_FROM, in LSB."""
+    time, error = dip_error(data, lsb)
+    return float(np.max(np.abs(error[time >= DIP_FROM])))
 
 
 def measure(folder):

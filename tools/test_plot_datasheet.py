@@ -1,5 +1,6 @@
-"""Tests of tools/plot_datasheet.py's data: model records, compliance curves, major-carry steps and the worst
-loops, with known answers, the worst in both orders, and inputs that must fail (matplotlib is not needed)."""
+"""Tests of tools/plot_datasheet.py's data: model records, compliance curves, major-carry steps, the worst
+loops and the noise and supply-rejection curves, with known answers, the worst in both orders, and inputs that
+must fail (matplotlib is not needed)."""
 
 import contextlib
 import io
@@ -10,9 +11,12 @@ import tempfile
 import unittest
 from pathlib import Path
 
+import numpy as np
+
 import model_records
 import plot_datasheet as pd
 import test_compliance
+import test_datasheet_tables
 import test_loops
 import test_model_records
 import test_settling
@@ -143,6 +147,70 @@ class Loops(unittest.TestCase):
         self.assertIn("bias_c0_lo_v090.dat", str(caught.exception))
 
 
+class NoiseCurves(unittest.TestCase):
+    def test_worst_vcm_at_1khz(self):
+        print("plot_datasheet: noise curves at the vcm of the largest density at 1 kHz")
+        # One vcm is 1/f noise, larger at 10 Hz but smaller at 1 kHz than the white noise of another, which is
+        # the one to draw; the third is white and lower still. The drawn one moves from first to last.
+        noise = test_datasheet_tables.test_noise
+        white = {"hi": 40e-12, "lo": 9e-12}
+        scales = {"tt": 1.0, "slow_cold": 1.5, "fast_hot": 0.5}
+        orders = {"tt": ("075", "065", "090"), "slow_cold": ("090", "075", "065"), "fast_hot": ("065", "090", "075")}
+        with tempfile.TemporaryDirectory() as base:
+            for corner, (drawn, flicker, low) in orders.items():
+                folder = test_datasheet_tables.dt.corner_folder(base, "noise", corner)
+                folder.mkdir(parents=True)
+                spectra = {}
+                for rng in ("hi", "lo"):
+                    level = white[rng] * scales[corner]
+                    spectra[(rng, drawn)] = noise.white(level)
+                    spectra[(rng, flicker)] = noise.flicker((0.9 * level) ** 2 * 1e3)
+                    spectra[(rng, low)] = noise.white(0.5 * level)
+                noise.write_case(str(folder), spectra=spectra)
+            found = pd.noise_curves(base)
+        for corner, (drawn, _, _) in orders.items():
+            for rng in ("hi", "lo"):
+                vcm, freq, density = found[corner][rng]
+                self.assertEqual(vcm, drawn, (corner, rng))
+                self.assertAlmostEqual(density[0] / (white[rng] * scales[corner]), 1.0, places=6)
+                self.assertEqual(freq[0], 1.0)
+
+    def test_missing_spectrum_fails(self):
+        with tempfile.TemporaryDirectory() as base:
+            test_datasheet_tables.write_noise(base)
+            os.remove(test_datasheet_tables.dt.corner_folder(base, "noise", "fast_hot") / "noise_hi_v090.dat")
+            with self.assertRaises(ValueError) as caught:
+                pd.noise_curves(base)
+        self.assertIn("fast_hot/noise_hi_v090.dat", str(caught.exception))
+
+
+class PsrrCurves(unittest.TestCase):
+    def test_known_curves(self):
+        print("plot_datasheet: supply-rejection curves of known peak and dip")
+        with tempfile.TemporaryDirectory() as base:
+            test_datasheet_tables.write_psrr(base)
+            found = pd.psrr_curves(base)
+        for corner, (peak, dip, hertz) in test_datasheet_tables.PSRR_CASES.items():
+            for rng in ("hi", "lo"):
+                freq, per_mv, time, error = found[corner][rng]
+                self.assertAlmostEqual(freq[np.argmax(per_mv)] / hertz, 1.0, places=6)
+                self.assertAlmostEqual(per_mv.max() / peak[rng], 1.0, places=6)
+                # the output falls by the dip: the sink current is positive into the pin
+                self.assertAlmostEqual(error.min() / -dip[rng], 1.0, places=6)
+                self.assertAlmostEqual(error[time < 20e-6].max(), 0.0, places=9)
+
+    def test_unsettled_start_fails(self):
+        with tempfile.TemporaryDirectory() as base:
+            test_datasheet_tables.write_psrr(base)
+            folder = test_datasheet_tables.dt.corner_folder(base, "psrr", "slow_cold")
+            test_datasheet_tables.test_psrr.write_case(str(folder), {"hi": 1, "lo": 1}, {"hi": 1, "lo": 1},
+                                                       pre_wobble=0.5)
+            with self.assertRaises(ValueError) as caught:
+                pd.psrr_curves(base)
+        self.assertIn("slow_cold", str(caught.exception))
+        self.assertIn("not settled", str(caught.exception))
+
+
 class Command(unittest.TestCase):
     def run_main(self, argv):
         err = io.StringIO()
@@ -171,6 +239,26 @@ class Command(unittest.TestCase):
     def test_arguments(self):
         self.assertEqual(self.run_main([])[0], 2)
         self.assertEqual(self.run_main([".", "colour=red"])[0], 2)
+        self.assertEqual(self.run_main(["noise=build/noise"])[0], 2)
+        self.assertEqual(self.run_main(["psrr_run=make psrr"])[0], 2)
+        self.assertEqual(self.run_main(["run=CI run", "noise=build/noise", "noise_run=make noise"])[0], 2)
+
+    def test_noise_and_psrr_checked_before_any_plot(self):
+        print("plot_datasheet: a fault in the psrr run stops the noise plot too")
+        with tempfile.TemporaryDirectory() as base:
+            noise_dir = test_datasheet_tables.write_noise(Path(base) / "noise")
+            psrr_dir = test_datasheet_tables.write_psrr(Path(base) / "psrr")
+            (test_datasheet_tables.dt.corner_folder(psrr_dir, "psrr", "fast_hot") / "psrr_dip_hi.dat").unlink()
+            plots = pd.PLOTS
+            pd.PLOTS = Path(base) / "plots"
+            try:
+                status, err = self.run_main([f"noise={noise_dir}", "noise_run=make noise",
+                                             f"psrr={psrr_dir}", "psrr_run=make psrr"])
+            finally:
+                pd.PLOTS = plots
+            self.assertEqual(status, 1)
+            self.assertIn("fast_hot/psrr_dip_hi.dat", err)
+            self.assertFalse((Path(base) / "plots").exists())
 
 
 if __name__ == "__main__":

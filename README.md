@@ -185,5 +185,6 @@ rising clock edge, half a period before the cells take the code registered with 
 - `make ratio-mismatch`: the range ratio and both full scales over 30 mismatch samples at typical (outside CI;
   design review R3).
 - `doc/`: datasheet.md (the user guide, with plots in doc/plots/ from tools/plot_datasheet.py, `make plots`, and
-  tables from tools/datasheet_tables.py, `make datasheet-tables`), circuits.md (how each block works), flow.md, benches.md (what each bench runs), design_review.rst (the
+  tables from tools/datasheet_tables.py, `make datasheet-tables`; the noise and supply-rejection ones from
+  `make noise-plots` and `make noise-tables`), circuits.md (how each block works), flow.md, benches.md (what each bench runs), design_review.rst (the
   review's findings and the runs that cover them), failures.md, layout.md, supply_full.md, crossings.md.

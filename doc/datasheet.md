@@ -163,6 +163,53 @@ the full-scale sigma as 3.47 % in the high range and 3.51 % in the low range, an
 3.951 and 4.036 (sigma 0.49 %). One sample of the 30 lies outside 4 within 1 %, which design review R3
 (doc/design_review.rst) keeps open.
 
+## Noise and supply rejection
+
+No row of the specification holds the output noise or the supply rejection, so these figures are not part of
+CI. `make noise` and `make psrr` run them at code 255 in both ranges at the three sign-off corners. The goals
+of the design are an output noise density of at most 15 pA/sqrt(Hz) in the high range and 7 pA/sqrt(Hz) in
+the low range from 1 kHz up (design review B1), a supply sensitivity of at most 0.1 LSB per mV (design review
+R5), and an output error within 1 LSB during a 10 mV supply dip.
+
+The noise is the density of the current that the DAC sinks from the TIA input, so it adds in power to the
+TIA's own input noise. The table gives it at four frequencies, its largest value from 1 kHz up, and its rms
+from 1 to 20 Hz (the pulse band of a PPG) and from 1 Hz to 10 kHz. The figures are a .noise estimate in which
+the reference current is noiseless. Every range is scaled from iref, so the noise of your reference reaches
+the output 16 times over in the high range and 4 times over in the low range, and adds in power to the figures
+below. A reference of 1 pA/sqrt(Hz), for example, adds 16 pA/sqrt(Hz) in the high range. Your reference must
+therefore be quieter than the table's figures divided by 16 (high range) or 4 (low range) if the DAC's own
+noise is to dominate.
+
+<!-- noise: begin -->
+
+Not written yet: `make noise-tables` writes this table from the runs of `make noise`.
+
+<!-- noise: end -->
+
+![Output current noise density](plots/noise.png)
+
+Output current noise density against frequency in both ranges at the three corners, each at the vcm with
+the largest density at 1 kHz. The dashed lines are the goals from 1 kHz up. The dotted lines are the array's
+own floor, sqrt(2 q I_FS) of the range's full-scale current.
+
+The supply sensitivity is the change of the output current per mV of ripple on vdd, in LSB. A ripple of
+2 mV at a frequency where the table reads 0.05 LSB per mV, for example, moves the output by 0.1 LSB. The dip
+is a 10 mV step down of the supply for 30 us, and the table gives the output's largest error during it and
+after it. The bench feeds iref from a supply of its own that does not move. If your reference follows vdd,
+its change reaches the output 16 or 4 times over in the same way as its noise does.
+
+<!-- psrr: begin -->
+
+Not written yet: `make noise-tables` writes this table from the runs of `make psrr`.
+
+<!-- psrr: end -->
+
+![Supply sensitivity and supply dip](plots/psrr.png)
+
+Top: the output current's change per mV of supply from 100 Hz to 10 MHz, in both ranges at the three
+corners, with the 0.1 LSB per mV goal. Bottom: the output's error during the 10 mV dip at tt in both ranges,
+with the 1 LSB goal.
+
 ## Plots
 
 Every plot below except the layout picture is from the CI run of 516dfea, with the array as its extracted
@@ -256,5 +303,14 @@ make plots RUN=RUN RUN_NAME="CI run of COMMIT"
 make datasheet-tables RUN=RUN RUN_NAME="CI run of COMMIT"
 ```
 
+The noise and supply-rejection plots and tables come from the runs that `make noise` and `make psrr` leave in
+build/noise and build/psrr of the same clone:
+
+```
+make noise-plots NOISE_RUN="make noise on commit COMMIT" PSRR_RUN="make psrr on commit COMMIT"
+make noise-tables NOISE_RUN="make noise on commit COMMIT" PSRR_RUN="make psrr on commit COMMIT"
+```
+
 tools/plot_datasheet.py installs matplotlib into build/pylib when it is missing. Both tools refuse model
-records that were not made from the run in RUN.
+records that were not made from the run in RUN. A run that is not named is left out, and its plot and table
+stay as they are.
