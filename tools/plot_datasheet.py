@@ -451,24 +451,28 @@ def plot_psrr(pyplot, data, run):
                        label=f"{corner}, {RANGE_TITLES[rng].split(' (')[0]}")
     top.axhline(PSRR_GOAL_LSB_PER_MV, linestyle="--", color="black", linewidth=1.2,
                 label=f"goal: {PSRR_GOAL_LSB_PER_MV:g} LSB/mV")
-    lowest = min(curves[corner][rng][1].min() for corner in BENCH_CORNERS for rng in psrr.RANGES)
+    sensitivities = [curves[corner][rng][1] for corner in BENCH_CORNERS for rng in psrr.RANGES]
     top.set_xlim(psrr.F_START, psrr.F_STOP)
-    top.set_ylim(bottom=min(lowest, PSRR_GOAL_LSB_PER_MV) / 2)
+    top.set_ylim(min(min(c.min() for c in sensitivities), PSRR_GOAL_LSB_PER_MV) / 2,
+                 max(max(c.max() for c in sensitivities), PSRR_GOAL_LSB_PER_MV) * 2)
     top.set_xlabel("supply frequency (Hz)")
     top.set_ylabel("|output change| (LSB/mV)")
     figure.legend(*top.get_legend_handles_labels(), loc="outside upper center", ncol=4)
+    largest = DIP_GOAL_LSB
     for rng in psrr.RANGES:
         time, error = curves["tt"][rng][2:]
         shown = time >= psrr.REF_WINDOW[0]
+        largest = max(largest, abs(error[shown]).max())
         bottom.plot(time[shown] * 1e6, error[shown], RANGE_STYLES[rng], color=COLOURS["tt"], linewidth=1.0,
                     label=f"tt, {RANGE_TITLES[rng].split(' (')[0]}")
     for level in (-DIP_GOAL_LSB, DIP_GOAL_LSB):
         bottom.axhline(level, linestyle="--", color="black", linewidth=1.2,
                        label=f"goal: +/-{DIP_GOAL_LSB:g} LSB" if level > 0 else None)
     bottom.set_xlim(psrr.REF_WINDOW[0] * 1e6, time[-1] * 1e6)
+    bottom.set_ylim(-1.2 * largest, 1.8 * largest)
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("output error (LSB)")
-    bottom.legend(loc="best", ncol=3)
+    bottom.legend(loc="upper right", ncol=3)
     footer(figure, f"{run}. PSRR bench, code 255, supply through 1 Ohm, reference from its own clean supply. "
                    f"Bottom: the supply 10 mV low from 21 to 51 us (1 us ramps). Transistors: {source}.")
     return save(pyplot, figure, "psrr.png")
