@@ -5,7 +5,13 @@ Before any design work the plan (blocks, ports, operating points, budgets) was r
 hand calculation against the kit's figures; nothing was simulated then. Each finding below is a failing
 case of the plan, the fix the plan took, and the bench or run of this project that covers it, with what
 that run showed. A second review of the plan added case R2-1, and a review of the first cut that landed
-added R1 to R8, the drawn array added L1, and a review of the bias revision added B1 to B5; the rows below hold those that have a run so far. Figures name
+added R1 to R8, the drawn array added L1, a review of the bias revision's plan added B1 to B5, and a
+review of the revised bias as built (spice/dac_bias.sp, by reading, hand calculation, six short decks and
+one loop-bench run at fast_hot) added B6 to B10. A review of the revised bias's circuit plan before it was
+built found faults on floating bottom-plate leakage, kick overshoot, the settling of psl, r's headroom at
+fast_hot, noise near the loop's crossover and the pf diode's size; its record was lost with the first
+build (doc/failures.md, 49), and B6 to B10 come from the review of the built circuit, which checked those
+topics again. The rows below hold those that have a run so far. Figures name
 their run and say whether the array was its schematic or its extracted layout; the other blocks are always
 schematics with estimated wire loads. "CI run of 0eb701e" is `.ci/run` in a clean clone of that commit; hand
 runs are `signoff sim` runs of one bench.
@@ -133,8 +139,9 @@ runs are `signoff sim` runs of one bench.
      - A DC point that ngspice reaches only through its transient fallback is taken as a figure: the
        compliance bench at ss, 1.32 V, -20 C, low range, read 66.5 uA out (dfs_low_lsb 3989); nine of the
        30 inl logs showed the fallback, and six or seven samples gave no figure.
-     - The linearity and compliance benches are transients from the circuit's own power-up in each range,
-       each point read at the end of a 10 us hold; tools/linearity.py and tools/compliance.py refuse a run
+     - The compliance bench is a transient from the circuit's own power-up in each range, and the
+       linearity bench a transient from the DC operating point with the loop bench's starting guess
+       (doc/failures.md, 49), each point read at the end of a 10 us hold; tools/linearity.py and tools/compliance.py refuse a run
        whose dump node is more than 10 mV from vcm or whose full scale is more than 10 % from nominal.
        ngspice cannot start a DC analysis from a given state (doc/failures.md, 22). The loop bench keeps
        its operating points (AC needs them), with a starting guess for the replica loop (.nodeset), and
@@ -183,7 +190,9 @@ runs are `signoff sim` runs of one bench.
        (doc/failures.md, 26): its cause is not found. A bisection at slow_cold with trtol 7
        (doc/failures.md, 36): the whole DAC without any XSPICE device stops at a clock edge too, the 19
        latches alone do not, and the whole DAC with the latches on a supply of their own does not; so
-       the latches' clock edges acting on the bias and the rest of the DAC are part of it. Still open.
+       the latches' clock edges acting on the bias and the rest of the DAC are part of it. Still open. The
+       revised bias brought stops during the power-up ramp of the static-code benches at three fixed
+       moments (doc/failures.md, 49); those benches now start from the DC operating point.
      - settle and top benches at ss, 1.08 V, 85 C, hand runs (signoff sim --corner slow_cold --at
        temp=85): the top bench runs through, fn_err_lsb 0.095 LSB; the settle bench
        runs, t_settle_us 0.0237; in the crossings run of 8a44f33 the settle bench runs at all six
@@ -220,15 +229,19 @@ runs are `signoff sim` runs of one bench.
        1.24 LSB per mV (high range) and 3.58 (low) at tt, a 10 mV dip moved the output by 7.7 LSB.
      - The psrr bench (benches/psrr.sp, tools/psrr.py with its tests, `make psrr`, outside CI since no row
        holds it): code 255, AC on the supply from 100 Hz to 10 MHz and a 10 mV, 30 us dip, both ranges.
-       The repair is not built here: a first cut on the same branch (not in this repository, to be built
-       again) had Cr from r to vss with a start-up pull-up of r that turns off once the replica conducts.
-     - `make psrr` on the present bias (schematic, commit be597d0): worst 1.24 / 3.60 LSB per mV (high /
+       The revised bias takes Cr from r to vss, with a power-on kick into r that a copy of the replica
+       current turns off (B4); a first cut on a branch that did not land had a pull-up of r instead.
+     - `make psrr` on the former bias (schematic, commit be597d0): worst 1.24 / 3.60 LSB per mV (high /
        low, tt, near 30 and 22 kHz), 1.32 / 4.02 (slow_cold), 1.12 / 2.65 (fast_hot); 0.007 to 0.025 at
        100 Hz; the dip moves the output by 7.97 / 24.3 LSB (tt), 8.77 / 27.2 (slow_cold), 6.99 / 18.0
        (fast_hot). Against the 0.1 LSB per mV aimed at: open.
        Hand runs of that first cut (psrr bench, schematic): 0.026 / 0.053 LSB per mV (high / low, tt), 0.031 /
        0.067 (slow_cold), 0.025 / 0.043 (fast_hot); dip 0.17 / 0.34 LSB (tt). Its loop bench at slow_cold
-       still fell back at one operating point (doc/failures.md, 32), and its top bench was not run: open.
+       still fell back at one operating point (doc/failures.md, 32), and its top bench was not run.
+       The revised bias (Cr from r to vss, a power-on kick, no aid on rst_n): `make psrr` on commit f8b9e8b
+       (extracted array) reads 0.049 / 0.067 LSB per mV at worst (tt), 0.058 / 0.082 (slow_cold), 0.039 /
+       0.064 (fast_hot), 0.008 to 0.015 at 100 Hz, and a dip of 0.37 / 0.48, 0.46 / 0.62 and 0.29 / 0.35 LSB.
+       At ss, 1.08 V, 85 C see B6. Met: within 0.1 LSB per mV and 1 LSB.
    * - B1
      - serious
      - Output noise of the bias: at code 255, high range, tt, 77 pA/sqrt(Hz) at 1 kHz and 7.4 nA rms from 1 Hz
@@ -244,7 +257,87 @@ runs are `signoff sim` runs of one bench.
        100 kHz (tt), 3.87 nA rms from 1 to 20 Hz and 7.41 nA from 1 Hz to 10 kHz; low range 189.1, 23.0, 15.2,
        1.97 pA/sqrt(Hz), 1.03 and 2.26 nA. slow_cold: 80.4 and 23.8 pA/sqrt(Hz) at 1 kHz, 7.76 and 2.33 nA;
        fast_hot: 71.5 and 21.9, 6.93 and 2.15 nA. At 1 kHz, high range, tt, the reference path's xmns (56.7)
-       and the two input diodes xmi1 and xmi2 (27.9 each) give 81 % of the noise power. Open.
+       and the two input diodes xmi1 and xmi2 (27.9 each) give 81 % of the noise power.
+       `make noise` on the revised bias (commit f8b9e8b, same conditions): largest density from 1 kHz up
+       13.7, 12.6 and 13.8 pA/sqrt(Hz) in the high range (tt, slow_cold, fast_hot) and 5.41, 5.30 and
+       4.82 in the low range; 0.359, 0.375, 0.338 nA rms from 1 to 20 Hz (high) and 0.124, 0.129, 0.118
+       (low); 1.19, 1.18, 1.20 nA from 1 Hz to 10 kHz (high) and 0.479, 0.473, 0.480 (low). At tt, high
+       range, 1 kHz reads 12.0 pA/sqrt(Hz) against 76.6. Every goal is met. At 1 kHz the largest devices are
+       the input stack's (2.2, 1.9 and 1.9 pA/sqrt(Hz) each), and the largest density from 1 kHz up lies
+       near 100 kHz, just above the loop's crossover.
+   * - B2
+     - serious
+     - A replica line resistor scaled by the gate areas puts 56 pA/sqrt(Hz) on the output and a 32 kHz pole
+       inside the loop: margin near 25 to 30 deg.
+     - Not used. The gate line is the replica's own gate, driven inside the loop by a follower with no
+       series resistor.
+     - loop bench (loop_stability) at the three corners, CI run named in the README; hand run at fast_hot
+       (commit f8b9e8b's bias): bias loop 67.7 deg (high range) and 74.0 deg (low).
+   * - B3
+     - serious
+     - With the former follower (1/gm near 30 kOhm) the line inside the loop puts a pole at 18.8 kHz.
+     - A 20u/4u follower at 12 uA drives the line: 1/(gm + gmb) near 5.5 kOhm, line pole near 194 kHz at
+       tt against crossovers of 54 to 58 kHz at fast_hot (review of the built bias, hand figures from its
+       loop run). Cr is switched with rng (23 pF, and 43 pF more in the high range).
+     - loop bench at the three corners (CI run named in the README) and at the six crossings
+       (doc/crossings.md); startup bench (range_settle_us of the top bench).
+   * - B4
+     - serious
+     - A pull-up of r on rst_n lifts the line and reads about 3.4 times full scale after a reset in
+       operation.
+     - No aid on rst_n. A kick NMOS from vdd into r, driven by kc, a comparison of a copy of the feed
+       with 24 array units on vbn, which falls once the replica carries a sixth of its final current.
+     - startup bench at the three corners (t_ready_us and reset_to_zero_us, CI run named in the README);
+       hand runs: t_ready_us 34.6 us (slow_cold) and 36.7 us (fast_hot). The review's power-up decks saw
+       no overshoot beyond 0.1 LSB (slow_cold) and a monotonic rise (fast_hot).
+   * - B5
+     - serious
+     - M = 10 replica units with Cr at 8 pF: crossover near 360 kHz at fast_hot, margin near 40 deg.
+     - M = 32 (eight groups of four array units), fed by eight 250 nA PMOS units, two always on and six
+       steered at their drains; Cr 23 pF in both ranges and 43 pF more in the high range.
+     - loop bench at the three corners (CI run named in the README): pm_min_deg. Area in B9.
+   * - B6
+     - serious
+     - At ss, 1.08 V, 85 C (inside the specified conditions) psl and pf sit near 0.46 V and the 2u/80u
+       reference copies leave saturation (top device 0.142 V against 0.232 V of vdss): 0.104 LSB/mV at
+       100 Hz, 0.125 (high range) and 0.193 LSB/mV (low) at worst, and 1.50 and 2.06 LSB in the 10 mV dip
+       (psrr bench, slow_cold with temp=85, hand run).
+     - The input stack and its copies 4u/80u (doc/failures.md, 51).
+     - psrr bench at ss, 1.08 V, 85 C, hand run with 4u: 0.044 and 0.065 LSB/mV at worst, 0.014 and 0.013
+       at 100 Hz, 0.35 and 0.43 LSB in the dip. `make psrr` at the three corners (commit f8b9e8b): worst
+       0.049 / 0.067 LSB/mV (high / low, tt), 0.058 / 0.082 (slow_cold), 0.039 / 0.064 (fast_hot); dip 0.37 /
+       0.48, 0.46 / 0.62, 0.29 / 0.35 LSB. Met.
+   * - B7
+     - minor
+     - After power-up rc is parked slowly: at slow_cold the 0.5 uA park feed charges 43 pF at 9 mV/us, and
+       at fast_hot a PMOS-only park switch was near cut-off (rc 0.17 V against 0.42 V, 39 us after the
+       ramp). A change to the high range in that window shares charge with r: the output falls to 0.03 uA
+       (slow_cold) and overshoots by 2.3 LSB (fast_hot), and settles in 18.9 and 17.4 us against 8.5 us.
+     - The park switch is a transmission gate again (doc/failures.md, 50). A second kick on rc, or closing
+       r to rc while kc is high, is not built: the settling stays inside the 40 us goal.
+     - Review decks d3 and d5 (fast_hot and slow_cold, PMOS-only park). No bench holds the case of a range
+       change 20 to 30 us after power-up; open, minor.
+   * - B8
+     - minor
+     - Full scale at fast_hot reads 15.435 and 3.860 uA, 3.15 % low, against the plan's estimate of 3 %;
+       at tt 15.78 uA (1.0 % low).
+     - The 4u input stack of B6 raised the full scale (compliance bench, tt: 62.306 nA a unit, 15.89 uA,
+       0.3 % low). The datasheet states the full scale of each corner from the CI run.
+     - compliance bench at the three corners (lsb_high_na, lsb_low_na), CI run named in the README.
+   * - B9
+     - minor
+     - The area budget predates the revision: Cr alone is 44,176 um2 of cap_cmim and the supply decap
+       5,329 um2, more than the array's 0.0456 mm2.
+     - Recorded here. The bias is not drawn yet; its area goes into doc/layout.md when it is.
+     - None yet; open.
+   * - B10
+     - minor
+     - tools/loops.py estimated the bias loop's injection error against 8 pF, the former Cr, and read
+       2.5 % at fast_hot; the bias's comments cited failure notes that did not exist.
+     - NODE_CAP_F holds r's capacitance in each range (66.3 pF high, 23.1 pF low); the comments say what
+       the runs show.
+     - tools/test_loops.py (the estimate in both ranges and their ratio); loop bench at fast_hot (hand
+       run): 0.32 % (high) and 0.87 % (low).
    * - R6
      - minor
      - rngq drives the bias directly, so the range changes at the rising edge, half a period before the

@@ -4,7 +4,7 @@
 
 module duidac_model #(
     parameter string PARAMS  = "",     // parameter file (tools/model_params.py); "" keeps the nominal currents
-    parameter real   TAU_US  = 13.4,   // range change: 80 us to 0.5 LSB of a 12 uA step is 80 / ln(384) us
+    parameter real   TAU_US  = 1.78,   // range change: 10.6 us to 0.5 LSB of a 12 uA step (top bench, tt) is 10.6 / ln(384) us
     parameter real   STEP_NS = 100.0   // update interval while the bias settles
 ) (
     input  real         vdd,

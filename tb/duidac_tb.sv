@@ -5,7 +5,7 @@
 module duidac_tb;
 
     localparam real HALF_NS        = 500.0;
-    localparam real TAU_US         = 13.4;
+    localparam real TAU_US         = 1.78;
     localparam real FULL_LOW       = 4.0e-6;
     localparam real FULL_HIGH      = 16.0e-6;
     localparam real TOLERANCE      = 1.0e-3 * FULL_LOW / 255;

@@ -15,8 +15,8 @@ a dump node that a regulator holds at the TIA's common-mode voltage.
  rst_n ─────►│ 4->15 decode │──────┐         │ edge, rst │      │ vdrvh    │         │ 8,4,2,1u  │──┐
              └──────────────┘      │         └───────────┘      └──────────┘         └───────────┘  │
  iref 1 uA ─►┌─────────────────────▼─────────────────────────────┐  vdrvh ▲   vbn, vbc ▲             │
-             │ dac_bias: range-switched PMOS mirror, 4-unit      ├────────┴────────────┘              │
-             │ replica loop, filtered gate line, vbc, vdrvh      │──nbias──►┌──────────┐ dump node  │
+             │ dac_bias: long reference stacks, PMOS feed of 8   ├────────┴────────────┘              │
+             │ 32-unit replica loop driving vbn, kick, vbc, vdrvh│──nbias──►┌──────────┐ dump node  │
              └───────────────────────────────────────────────────┘          │ dac_reg  │◄───────────┘
  vcm (TIA CM, 0.65-0.9 V) ─────────────────────────────────────────────────►│ 5T OTA + │
                                                                             │ PMOS pass│
@@ -182,8 +182,8 @@ rising clock edge, half a period before the cells take the code registered with 
 - `make noise`: the output current's noise at code 255 in both ranges at the three corners (benches/noise.sp,
   tools/noise.py; a .noise estimate with the reference current noiseless, outside CI, since no row of the
   specification holds it).
-- `make ratio-mismatch`: the range ratio and both full scales over 30 mismatch samples at typical (outside CI;
-  design review R3).
+- `make ratio-mismatch`: the range ratio and both full scales over 30 mismatch samples at tt and at fast_hot
+  (outside CI; design review R3).
 - `doc/`: datasheet.md (the user guide, with plots in doc/plots/ from tools/plot_datasheet.py, `make plots`, and
   tables from tools/datasheet_tables.py, `make datasheet-tables`; the noise and supply-rejection ones from
   `make noise-plots` and `make noise-tables`), circuits.md (how each block works), flow.md, benches.md (what each bench runs), design_review.rst (the

@@ -40,7 +40,7 @@ and makes four AC runs from 10 Hz to 10 GHz at 40 points a decade:
 | buf | vdrvh buffer, voltage injection at Vlbd (vdrvh to the OTA feedback gate vdrvh_s) |
 
 Node r is internal, so the bias loop has no current injection. Its error is the ratio of the follower's gate
-admittance to r's (8 pF), which tools/loops.py estimates from the probe current and prints. The vdrvh buffer
+admittance to r's (23 pF in the low range, 66 pF in the high), which tools/loops.py estimates from the probe current and prints. The vdrvh buffer
 (vdrvh carries 20 pF) is treated the same way. Each AC result goes to its own file NAME_CONDITION.dat in the
 run folder (wrdata, f re im for each vector). The 19 level stages are driven from static code levels through
 1 kOhm each, since the analog latches have no defined DC state.
@@ -170,6 +170,12 @@ the same run, with the same figures. The settle and startup benches set xtrtol=7
 through at the three corners and the six crossings with the same figures, and without it the extracted array
 stopped the settle bench at ss, 1.08 V, -20 C, bcs (doc/failures.md, 45 and 46). The top and supply benches keep
 ngspice's trtol.
+
+The static-code benches (linearity, the array bench and the model's block run, through
+benches/static_codes.inc) start from the DC operating point at full supply, with a nodeset of r and vbn and
+straight gmin stepping as in the loop bench, and hold code 0 for 30 us before the first step. A supply ramp
+there stopped ngspice at three fixed moments of the power-up at slow_cold (doc/failures.md, 49), and
+power-up is the startup bench's case.
 
 ## Logic and flow benches (logic.sh, flow.sh)
 

@@ -180,7 +180,7 @@ and the output is
 
 where iref_run is the reference current of the block run that gave the parameters, and w is the bias state,
 0 settled in the low range and 1 in the high. A range change moves w as a first-order step with time
-constant TAU_US (13.4 us, a first-order fit to the top bench's range_settle_us of about 80 us to 0.5 LSB of
+constant TAU_US (1.78 us, a first-order fit to the top bench's range_settle_us of 10.6 us at tt to 0.5 LSB of
 a 12 uA step). The cells are retimed on the falling edge of clk, and rst_n low clears them at once. An unknown
 cell state or range gives a NaN output, so that an unknown input is seen in a system simulation.
 

@@ -182,7 +182,16 @@ noise is to dominate.
 
 <!-- noise: begin -->
 
-Not written yet: `make noise-tables` writes this table from the runs of `make noise`.
+From make noise on commit f8b9e8b (extracted array, other blocks schematic), at code 255: estimate from .noise, reference current noiseless. Each figure is the worst of vcm 0.65, 0.75 and 0.9 V. Densities are in pA/sqrt(Hz) and rms values in nA.
+
+| Corner | Range | 10 Hz | 1 kHz | 10 kHz | 100 kHz | Largest from 1 kHz | rms 1 to 20 Hz | rms 1 Hz to 10 kHz |
+|---|---|---|---|---|---|---|---|---|
+| tt | high (16 uA) | 65.9 | 12 | 10.5 | 13.7 | 13.7 | 0.359 | 1.19 |
+| tt | low (4 uA) | 22.8 | 4.8 | 4.37 | 5.41 | 5.41 | 0.124 | 0.479 |
+| slow_cold | high (16 uA) | 68.7 | 11.9 | 10.2 | 12.6 | 12.6 | 0.375 | 1.18 |
+| slow_cold | low (4 uA) | 23.8 | 4.75 | 4.27 | 5.29 | 5.3 | 0.129 | 0.473 |
+| fast_hot | high (16 uA) | 62.1 | 12 | 10.7 | 13.4 | 13.8 | 0.338 | 1.2 |
+| fast_hot | low (4 uA) | 21.6 | 4.82 | 4.43 | 4.44 | 4.82 | 0.118 | 0.48 |
 
 <!-- noise: end -->
 
@@ -200,7 +209,16 @@ its change reaches the output 16 or 4 times over in the same way as its noise do
 
 <!-- psrr: begin -->
 
-Not written yet: `make noise-tables` writes this table from the runs of `make psrr`.
+From make psrr on commit f8b9e8b (extracted array, other blocks schematic), at code 255 with the supply driven through 1 Ohm. The sensitivity is the change of the output current per mV of supply, swept from 100 Hz to 10 MHz. The dip peak is the largest output error during and after a 10 mV, 30 us dip of the supply.
+
+| Corner | Range | Worst (LSB/mV) | At | At 100 Hz (LSB/mV) | Dip peak (LSB) |
+|---|---|---|---|---|---|
+| tt | high (16 uA) | 0.0489 | 100 kHz | 0.00975 | 0.369 |
+| tt | low (4 uA) | 0.0667 | 10 MHz | 0.00944 | 0.482 |
+| slow_cold | high (16 uA) | 0.0578 | 100 kHz | 0.0149 | 0.459 |
+| slow_cold | low (4 uA) | 0.0819 | 126 kHz | 0.0135 | 0.622 |
+| fast_hot | high (16 uA) | 0.0387 | 79.4 kHz | 0.00791 | 0.289 |
+| fast_hot | low (4 uA) | 0.0639 | 10 MHz | 0.00723 | 0.347 |
 
 <!-- psrr: end -->
 
@@ -261,7 +279,7 @@ It takes t[15:1], b[3:0] and rngq from duidac_logic, as duidac_core does. The mo
 - each range's unit current, each cell's own error against its count of units and the code-0 current;
 - the output scaled by iref against the reference current of the run that gave the parameters;
 - the falling-edge retiming of the cells and the asynchronous reset to the dump side;
-- the range change as a first-order settling of the bias (TAU_US = 13.4 us), updated every STEP_NS (100 ns);
+- the range change as a first-order settling of the bias (TAU_US = 1.78 us), updated every STEP_NS (100 ns);
 - an output of NaN while a cell or rng is unknown, and a warning when vdd - vss or vcm leaves its range.
 
 It does not model the output's dependence on its voltage, the settling and glitch of a code step, start-up or
