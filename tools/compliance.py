@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Output compliance of duidac from the compliance bench's transients.
 
-The bench (benches/compliance.sp) powers the DAC up in each range at code 255, then steps the TIA's
+The bench (benches/compliance.sp) starts the DAC from its operating point in each range at code 255, then steps the TIA's
 virtual ground (and vcm with it) over POINTS_V, 10 us a point, and ends with code 0 at 0.75 V. It writes
 with wrdata (wr_singlescale, wr_vecnames: a header, then one line a time point) the time, the point index
-k (0 start-up, 1..11 the sweep, 12 code 0), the output current, v(dump), v(vcm), v(iout) and the nodes X
+k (0 the first hold, 1..11 the sweep, 12 code 0), the output current, v(dump), v(vcm), v(iout) and the nodes X
 and S of MSB cell 1. Each point is read at the last line that holds its index exactly, the end of its hold.
 
     LSB          = (I(255 at 0.75 V) - I(0 at 0.75 V)) / 255
