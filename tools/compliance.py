@@ -33,6 +33,9 @@ FS_NOMINAL = {"high": 255 * 62.5e-9, "low": 255 * 15.625e-9}
 FS_TOLERANCE = 0.10
 ZERO_MAX_LSB = 0.1
 INDEX_TOLERANCE = 1e-9
+# ngspice's linearize can dip the index by about 1e-8 at the last point before a state's 20 ns edge
+# (seen once in 60 compliance runs), so a step back counts only beyond this
+BACKSTEP_TOLERANCE = 1e-6
 
 
 def _is_number(word):
@@ -58,7 +61,7 @@ def read_points(path):
         if len(row) != COLUMNS or not all(map(_is_number, row)):
             raise ValueError(f"{path}: line {number} is not {COLUMNS} numbers (time k iout dump vcm v(iout) x1 s1)")
         time, index = float(row[0]), float(row[1])
-        if time <= last_time or index < last_index - INDEX_TOLERANCE or not -INDEX_TOLERANCE <= index <= ZERO_INDEX + INDEX_TOLERANCE:
+        if time <= last_time or index < last_index - BACKSTEP_TOLERANCE or not -INDEX_TOLERANCE <= index <= ZERO_INDEX + INDEX_TOLERANCE:
             raise ValueError(f"{path}: line {number} goes back in time or index, or leaves 0..{ZERO_INDEX}")
         last_time, last_index = time, index
         if abs(index - round(index)) <= INDEX_TOLERANCE and round(index) >= 1:

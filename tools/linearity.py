@@ -46,6 +46,9 @@ DUMP_MAX_V = 0.010
 FS_NOMINAL = {"high": 255 * 62.5e-9, "low": 255 * 15.625e-9}
 FS_TOLERANCE = 0.10
 INDEX_TOLERANCE = 1e-9
+# ngspice's linearize can dip the index by about 1e-8 at the last point before a state's 20 ns edge
+# (seen once in 60 compliance runs), so a step back counts only beyond this
+BACKSTEP_TOLERANCE = 1e-6
 
 
 def cells_on(code):
@@ -87,7 +90,7 @@ def read_sweep(path):
         if len(row) != 4 or not all(map(_is_number, row)):
             raise ValueError(f"{path}: line {number} is not 'time index iout dump' in numbers")
         time, index = float(row[0]), float(row[1])
-        if time <= last_time or index < last_index - INDEX_TOLERANCE or not -INDEX_TOLERANCE <= index <= top + INDEX_TOLERANCE:
+        if time <= last_time or index < last_index - BACKSTEP_TOLERANCE or not -INDEX_TOLERANCE <= index <= top + INDEX_TOLERANCE:
             raise ValueError(f"{path}: line {number} goes back in time or state index, or leaves 0..{top}")
         last_time, last_index = time, index
         if abs(index - round(index)) <= INDEX_TOLERANCE:

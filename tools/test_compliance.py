@@ -74,6 +74,25 @@ class Known(unittest.TestCase):
         self.assertAlmostEqual(fig["x_margin_sw_mv"], 650 - 400, places=2)   # high's 0.65 - 0.4
         self.assertAlmostEqual(fig["dump_err_mv"], 2.0, places=3)
 
+    def test_index_dip_before_an_edge_is_not_a_step_back(self):
+        # a point 1.4e-8 below index 10 just before its edge, as ngspice's linearize wrote it once
+        def dip(rows):
+            last = max(n for n, row in enumerate(rows[1:], 1) if float(row.split()[1]) == 10.0)
+            fields = rows[last].split()
+            fields[0] = f"{float(fields[0]) + 1e-9:.9e}"
+            fields[1] = f"{10 - 1.4e-8:.12f}"
+            return rows[:last + 1] + [" ".join(fields)] + rows[last + 1:]
+        high = sweep_file(self.dir.name, "h.dat", "high", slope_lsb=0.2, garble=dip)
+        low = sweep_file(self.dir.name, "l.dat", "low")
+        code, fig, err = run([f"high={high}", f"low={low}"])
+        self.assertEqual(code, 0, err)
+        self.assertAlmostEqual(fig["dfs_high_lsb"], 0.2 / (1 + 0.2 / 255 * 0.4), places=4)
+        # a step back of a whole point still fails
+        back = sweep_file(self.dir.name, "b.dat", "high", garble=lambda rows: rows[:9] + [rows[2]] + rows[9:])
+        code, fig, err = run([f"high={back}", f"low={low}"])
+        self.assertNotEqual(code, 0)
+        self.assertIn("goes back", err)
+
     def test_ratio_in_both_orders(self):
         high = sweep_file(self.dir.name, "h.dat", "high")
         low = sweep_file(self.dir.name, "l.dat", "low", scale=1.05)

@@ -183,6 +183,22 @@ class MustFail(unittest.TestCase):
         with self.assertRaises(ValueError):
             lin.report("high", sweep_file(self.dir, ideal(), garble=lambda lines: lines[:-1] + [lines[-1].replace(" 2.100000000000e+01", " 1.000000000000e+00", 1)]))
 
+    def test_index_dip_before_an_edge_is_not_a_step_back(self):
+        # the end of state 11's hold, then a point 1.4e-8 below it just before the edge, as linearize wrote it once
+        def dip(lines):
+            n = end_of_state(lines, 11)
+            fields = lines[n].split()
+            fields[0] = f"{float(fields[0]) + 0.005e-6:.12e}"
+            fields[1] = f"{11 - 1.4e-8:.12e}"
+            return lines[:n + 1] + [" ".join(fields)] + lines[n + 1:]
+        lines = lin.report("high", sweep_file(self.dir, ideal(), garble=dip))[1]
+        fig = dict((line.split(" = ")[0], float(line.split(" = ")[1])) for line in lines)
+        self.assertAlmostEqual(fig["fs_high_ua"], 255 * 62.5e-3, places=6)
+        self.assertAlmostEqual(fig["dnl_high_lsb"], 0, places=9)
+        # a step back of a whole state still fails
+        with self.assertRaises(ValueError):
+            lin.report("high", sweep_file(self.dir, ideal(), garble=lambda lines: lines[:8] + [lines[5]] + lines[8:]))
+
     def test_start_up_points_are_not_codes(self):
         # the start-up rows hold index 0 with a third of the current: only the end of the hold counts
         fig = dict((line.split(" = ")[0], float(line.split(" = ")[1])) for line in lin.report("high", sweep_file(self.dir, ideal()))[1])

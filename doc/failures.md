@@ -389,7 +389,7 @@ run where a figure came out, but did not land, for the reason in item 49.
     runs then ran through, and sample 1 read the same DNL and INL as from the ramp within 0.00002 LSB. The
     runs are 120 us shorter. tools/linearity.py still refuses a run whose state is off (dump node, full
     scale, check codes). The compliance bench, still on its ramp, then stopped the same way at ss, 1.32 V,
-    -20 C in the crossings run of f211957 (4.69 us, supply at 0.51 V), so it starts from its operating point
+    -20 C in the crossings run of f211957 (4.69 us, supply at 0.62 V), so it starts from its operating point
     too; hand runs at tt, slow_cold, fast_hot and ss, 1.32 V, -20 C then ran through, and at tt fs_ratio read
     3.997655 against 3.997657 from the ramp.
 50. **The park switch of rc, taken down to its PMOS half, left rc unparked after power-up.** The NMOS half was
