@@ -33,11 +33,10 @@ Rrst rsts rst_n 1k
 XLOG vdl 0 clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 rngq logic_drive
 XDUT vdd 0 iref vcm rngq clk rst_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 iout duidac_core
 
-* KLU and xtrtol=7 save CPU time (doc/benches.md); with ngspice's default trtol the extracted array stopped
-* the settle bench with "timestep too small" at one crossing
+* KLU saves CPU time (doc/benches.md). trtol stays at ngspice's value: with xtrtol=7 the run stopped 2 ns after
+* rst_n fell at 420 us, at tt and at two fast, hot crossings (doc/failures.md, 53)
 .option method=gear reltol=1e-4 klu
 .control
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(vsup) v(clk) i(vrl) v(xdut.dump) v(vcm) v(rst_n) i(vio) v(xdut.xan.vbn) v(xdut.xan.vdrvh)

@@ -166,15 +166,21 @@ runs are `signoff sim` runs of one bench.
    * - R3
      - serious
      - The range ratio under mismatch: sigma 0.49 % at tt, three of ten fast_hot samples below 3.96.
-     - `make ratio-mismatch` runs the compliance bench over 30 fixed-seed samples at tt and prints the
-       spread of fs_ratio and of both full scales. The sizing is not changed here: a first cut on a branch
-       (wip-bias-array) that did not land and is not in this repository had replica feed units of nine
-       times the area, steered at their drains. To be built again.
+     - `make ratio-mismatch` runs the compliance bench over 30 fixed-seed samples at tt and at fast_hot and
+       prints the spread of fs_ratio and of both full scales. The revised bias feeds the replica from eight
+       large PMOS units (four 4u/10u devices each), steered at their drains, the ratio being the count 8/2.
      - `make ratio-mismatch` on the present bias (commit 2889601, schematic, tt): fs_ratio 3.9512 (sample
        4) to 4.0358 (sample 26), mean 3.9925, sigma 0.0196 (0.49 %): sample 4 lies outside 4 within 1 %,
        three sigma is 1.5 %; full scale sigma 3.47 % (high range) and 3.51 % (low). Open.
        Hand runs of that first cut: fs_ratio 3.974 to 4.016, sigma 0.246 % (tt); 3.971 to 4.003, sigma 0.213 %
-       (fast_hot), none outside 1 %; full-scale sigma 3.50 % (tt). Not in this repository: open.
+       (fast_hot), none outside 1 %; full-scale sigma 3.50 % (tt). Not in this repository.
+       The revised bias (eight 250 nA feed units of four 4u/10u devices, a 32-unit replica): `make
+       ratio-mismatch` on commit f211957 (extracted array; the compliance bench still from its supply ramp,
+       and one sample's file read again with the reader of 6b2f347, doc/failures.md, 52): at tt fs_ratio
+       3.9858 (sample 21) to 4.0072 (sample 8), mean 3.9978, sigma 0.00546 (0.137 %, three sigma 0.41 %);
+       at fast_hot 3.9873 to 4.0071, mean 3.9990, sigma 0.00488 (0.122 %, three sigma 0.37 %). Every
+       sample lies within 0.36 % of 4. The full scale's sigma is 0.29 % (high range) and 0.37 % (low) at
+       tt, 0.25 % and 0.32 % at fast_hot. Met: three sigma within 1 % at both corners.
    * - R4
      - serious
      - "timestep too small" at a code edge: the settle bench at ss, 1.08 V, 85 C stopped at 83.5 us, the
@@ -192,7 +198,9 @@ runs are `signoff sim` runs of one bench.
        latches alone do not, and the whole DAC with the latches on a supply of their own does not; so
        the latches' clock edges acting on the bias and the rest of the DAC are part of it. Still open. The
        revised bias brought stops during the power-up ramp of the static-code benches at three fixed
-       moments (doc/failures.md, 49); those benches now start from the DC operating point.
+       moments (doc/failures.md, 49); those benches now start from the DC operating point. It also stopped
+       the startup bench at xtrtol=7 2 ns after its reset in operation, at tt and two fast, hot crossings,
+       so the startup bench keeps ngspice's trtol too (doc/failures.md, 53).
      - settle and top benches at ss, 1.08 V, 85 C, hand runs (signoff sim --corner slow_cold --at
        temp=85): the top bench runs through, fn_err_lsb 0.095 LSB; the settle bench
        runs, t_settle_us 0.0237; in the crossings run of 8a44f33 the settle bench runs at all six

@@ -165,11 +165,12 @@ fs_err_high_pct, the model's full scale against the whole DAC's as a share of th
 
 The clocked benches use KLU. With ngspice's default sparse solver a fast_hot run of the settle bench spent
 141 of its 246 CPU seconds factoring the matrix (23 ms an iteration against 1.2 ms at tt), and KLU took 3 s for
-the same run, with the same figures. The settle and startup benches set xtrtol=7, which raises trtol from the
-1 that ngspice sets for a circuit with XSPICE devices and saves 38 to 41 % of the time points. With it they ran
+the same run, with the same figures. The settle bench sets xtrtol=7, which raises trtol from the
+1 that ngspice sets for a circuit with XSPICE devices and saves 38 to 41 % of the time points. With it it ran
 through at the three corners and the six crossings with the same figures, and without it the extracted array
-stopped the settle bench at ss, 1.08 V, -20 C, bcs (doc/failures.md, 45 and 46). The top and supply benches keep
-ngspice's trtol.
+stopped it at ss, 1.08 V, -20 C, bcs (doc/failures.md, 45 and 46). The top, supply and startup benches keep
+ngspice's trtol: with the revised bias, xtrtol=7 stopped the startup bench at its reset during operation
+(doc/failures.md, 53).
 
 The static-code benches (linearity, the array bench and the model's block run, through
 benches/static_codes.inc) start from the DC operating point at full supply, with a nodeset of r and vbn and

@@ -17,14 +17,14 @@ corner list of its own is judged there as at the sign-off corners.
 | ss_lv_cold_bcs | ss | 1.08 V | -20 C | bcs |
 | ff_hv_hot_wcs | ff | 1.32 V | 85 C | wcs |
 
-The tables below are from the crossings run of commit 0a2e525 (the drawn array's extracted netlist in every
-bench), with the settle and startup benches run again with xtrtol=7 as they now stand; they are written by
-`python3 tools/crossings_table.py build/crossings doc/crossings.md` from that run's logs. Every bench gave its
-figures and met its rows at every crossing. Without xtrtol the settle bench stopped at ss_lv_cold_bcs
-("timestep too small" 4 ns after a rising clock edge) and read within 0.0008 us of the xtrtol runs at the five
-others; the startup bench read within 0.03 us of them (doc/failures.md, 46). The extracted array's wiring
-shows most in the startup bench, which takes 0.5 to 0.7 us longer than in the schematic run of 5014204, whose
-tables this run replaces.
+The tables below are from the crossings run of commit f211957 (the revised bias, the drawn array's extracted
+netlist in every bench), with the compliance bench run again on commit d3d8161, where it starts from its
+operating point; they are written by `python3 tools/crossings_table.py build/crossings doc/crossings.md` from
+those runs' logs. Every figure that came out meets its row. The compliance bench of f211957, still on its
+supply ramp, stopped at ss_hv_cold with "timestep too small" during power-up (doc/failures.md, 49). The
+startup bench stopped at ff_lv_hot and ff_hv_hot_wcs 2 ns after rst_n falls in its reset during operation
+(420 us), so those rows have no figure here. Hand runs of the startup bench with ngspice's default trtol in
+place of xtrtol=7 went through there (doc/failures.md, 53): t_ready_us 37.067 at ff_lv_hot.
 
 <!-- crossings: begin -->
 
@@ -32,55 +32,55 @@ tables this run replaces.
 
 | crossing | dfs_low_lsb | dfs_high_lsb | fs_ratio | x_margin_cas_mv | x_margin_sw_mv | dump_err_mv | rows |
 |---|---|---|---|---|---|---|---|
-| ff_hv_hot_wcs | 0.032178 | 0.027697 | 3.9703 | 237.1 | 193.1 | 2.5053 | compliance_low met on the schematic (0.032178); compliance_high met on the schematic (0.027697); range_ratio met on the schematic (3.970311) |
-| ff_lv_cold | 0.014284 | 0.014948 | 3.9822 | 186.66 | 290.19 | 1.6466 | compliance_low met on the schematic (0.014284); compliance_high met on the schematic (0.014948); range_ratio met on the schematic (3.982169) |
-| ff_lv_hot | 0.032501 | 0.069575 | 3.9801 | 187.42 | 285.82 | 3.0743 | compliance_low met on the schematic (0.032501); compliance_high met on the schematic (0.069575); range_ratio met on the schematic (3.980104) |
-| ss_hv_cold | 0.018497 | 0.015318 | 3.9927 | 236.96 | 196.35 | 1.3214 | compliance_low met on the schematic (0.018497); compliance_high met on the schematic (0.015318); range_ratio met on the schematic (3.992675) |
-| ss_lv_cold_bcs | 0.015664 | 0.017214 | 3.9949 | 185.88 | 291.17 | 1.6556 | compliance_low met on the schematic (0.015664); compliance_high met on the schematic (0.017214); range_ratio met on the schematic (3.994873) |
-| ss_lv_hot | 0.017596 | 0.041186 | 4.0006 | 225.16 | 216.49 | 3.0182 | compliance_low met on the schematic (0.017596); compliance_high met on the schematic (0.041186); range_ratio met on the schematic (4.000605) |
+| ff_hv_hot_wcs | 0.020906 | 0.040464 | 3.9983 | 203.75 | 249.28 | 2.5039 | compliance_low met on the schematic (0.020906); compliance_high met on the schematic (0.040464); range_ratio met on the schematic (3.998347) |
+| ff_lv_cold | 0.009603 | 0.015185 | 3.9974 | 170.62 | 316.27 | 1.6466 | compliance_low met on the schematic (0.009603); compliance_high met on the schematic (0.015185); range_ratio met on the schematic (3.997425) |
+| ff_lv_hot | 0.042817 | 0.084827 | 3.9972 | 168.27 | 316.57 | 3.0673 | compliance_low met on the schematic (0.042817); compliance_high met on the schematic (0.084827); range_ratio met on the schematic (3.997221) |
+| ss_hv_cold | 0.01176 | 0.01184 | 3.9979 | 217.35 | 228.78 | 1.3241 | compliance_low met on the schematic (0.01176); compliance_high met on the schematic (0.01184); range_ratio met on the schematic (3.997924) |
+| ss_lv_cold_bcs | 0.010989 | 0.014964 | 3.9957 | 180.74 | 298.83 | 1.6538 | compliance_low met on the schematic (0.010989); compliance_high met on the schematic (0.014964); range_ratio met on the schematic (3.995673) |
+| ss_lv_hot | 0.022789 | 0.04303 | 3.996 | 215.61 | 231.49 | 3.015 | compliance_low met on the schematic (0.022789); compliance_high met on the schematic (0.04303); range_ratio met on the schematic (3.99605) |
 
 ### linearity
 
 | crossing | dnl_low_lsb | dnl_high_lsb | inl_low_lsb | inl_high_lsb | dump_off_low_mv | vdrvh_off_low_mv | rows |
 |---|---|---|---|---|---|---|---|
-| ff_hv_hot_wcs | 0.003244 | 0.004789 | 0.003128 | 0.004685 | 1.6301 | -4.8963 | dnl_low met on the schematic (0.003244); dnl_high met on the schematic (0.004789) |
-| ff_lv_cold | 0.003941 | 0.004712 | 0.00403 | 0.004404 | 0.99157 | -4.0438 | dnl_low met on the schematic (0.003941); dnl_high met on the schematic (0.004712) |
-| ff_lv_hot | 0.007406 | 0.01441 | 0.007184 | 0.014127 | 1.93 | -4.7289 | dnl_low met on the schematic (0.007406); dnl_high met on the schematic (0.01441) |
-| ss_hv_cold | 0.007068 | 0.00633 | 0.006491 | 0.005958 | 0.81165 | -2.1241 | dnl_low met on the schematic (0.007068); dnl_high met on the schematic (0.00633) |
-| ss_lv_cold_bcs | 0.008292 | 0.010234 | 0.006977 | 0.009689 | 0.9835 | -2.0081 | dnl_low met on the schematic (0.008292); dnl_high met on the schematic (0.010234) |
-| ss_lv_hot | 0.007936 | 0.013878 | 0.007385 | 0.013524 | 1.837 | -1.371 | dnl_low met on the schematic (0.007936); dnl_high met on the schematic (0.013878) |
+| ff_hv_hot_wcs | 0.004356 | 0.00853 | 0.004272 | 0.008363 | 1.6377 | -5.1167 | dnl_low met on the schematic (0.004356); dnl_high met on the schematic (0.00853) |
+| ff_lv_cold | 0.003889 | 0.006344 | 0.003782 | 0.006232 | 0.99418 | -4.114 | dnl_low met on the schematic (0.003889); dnl_high met on the schematic (0.006344) |
+| ff_lv_hot | 0.009887 | 0.018907 | 0.009723 | 0.018534 | 1.9342 | -4.8889 | dnl_low met on the schematic (0.009887); dnl_high met on the schematic (0.018907) |
+| ss_hv_cold | 0.006666 | 0.006218 | 0.006499 | 0.006079 | 0.81569 | -2.2312 | dnl_low met on the schematic (0.006666); dnl_high met on the schematic (0.006218) |
+| ss_lv_cold_bcs | 0.007317 | 0.010723 | 0.007177 | 0.010541 | 0.98238 | -2.0381 | dnl_low met on the schematic (0.007317); dnl_high met on the schematic (0.010723) |
+| ss_lv_hot | 0.00848 | 0.015663 | 0.008303 | 0.015378 | 1.838 | -1.4857 | dnl_low met on the schematic (0.00848); dnl_high met on the schematic (0.015663) |
 
 ### loop
 
 | crossing | pm_reg_min_deg | pm_bias_min_deg | pm_buf_min_deg | pm_min_deg | rows |
 |---|---|---|---|---|---|
-| ff_hv_hot_wcs | 85.5 | 65.33 | 81.66 | 65.33 | loop_stability met on the schematic (65.33) |
-| ff_lv_cold | 83.88 | 65.74 | 79.43 | 65.74 | loop_stability met on the schematic (65.74) |
-| ff_lv_hot | 82.39 | 61.92 | 81.4 | 61.92 | loop_stability met on the schematic (61.92) |
-| ss_hv_cold | 87.71 | 68.37 | 77.98 | 68.37 | loop_stability met on the schematic (68.37) |
-| ss_lv_cold_bcs | 84.19 | 65.38 | 77.79 | 65.38 | loop_stability met on the schematic (65.38) |
-| ss_lv_hot | 85.58 | 64.23 | 81.42 | 64.23 | loop_stability met on the schematic (64.23) |
+| ff_hv_hot_wcs | 85.5 | 71.69 | 81.76 | 71.69 | loop_stability met on the schematic (71.69) |
+| ff_lv_cold | 83.9 | 68.36 | 79.66 | 68.36 | loop_stability met on the schematic (68.36) |
+| ff_lv_hot | 82.36 | 68.48 | 81.59 | 68.48 | loop_stability met on the schematic (68.48) |
+| ss_hv_cold | 87.78 | 72.56 | 78.21 | 72.56 | loop_stability met on the schematic (72.56) |
+| ss_lv_cold_bcs | 84.19 | 69.32 | 78.16 | 69.32 | loop_stability met on the schematic (69.32) |
+| ss_lv_hot | 85.58 | 74.07 | 81.57 | 74.07 | loop_stability met on the schematic (74.07) |
 
 ### settle
 
 | crossing | t_settle_us | rows |
 |---|---|---|
-| ff_hv_hot_wcs | 0.0139 | settle met on the schematic (0.0139) |
-| ff_lv_cold | 0.0184 | settle met on the schematic (0.0184) |
-| ff_lv_hot | 0.0123 | settle met on the schematic (0.0123) |
-| ss_hv_cold | 0.0156 | settle met on the schematic (0.0156) |
-| ss_lv_cold_bcs | 0.0126 | settle met on the schematic (0.0126) |
-| ss_lv_hot | 0.02 | settle met on the schematic (0.02) |
+| ff_hv_hot_wcs | 0.013 | settle met on the schematic (0.013) |
+| ff_lv_cold | 0.0191 | settle met on the schematic (0.0191) |
+| ff_lv_hot | 0.0228 | settle met on the schematic (0.0228) |
+| ss_hv_cold | 0.0161 | settle met on the schematic (0.0161) |
+| ss_lv_cold_bcs | 0.0128 | settle met on the schematic (0.0128) |
+| ss_lv_hot | 0.0198 | settle met on the schematic (0.0198) |
 
 ### startup
 
 | crossing | t_ready_us | reset_to_zero_us | rows |
 |---|---|---|---|
-| ff_hv_hot_wcs | 87.887 | 0.0348 | startup met on the schematic (87.887) |
-| ff_lv_cold | 56.792 | 0.0335 | startup met on the schematic (56.792) |
-| ff_lv_hot | 81.542 | 0.0355 | startup met on the schematic (81.542) |
-| ss_hv_cold | 63.015 | 0.0341 | startup met on the schematic (63.015) |
-| ss_lv_cold_bcs | 56.848 | 0.0353 | startup met on the schematic (56.848) |
-| ss_lv_hot | 87.874 | 0.039 | startup met on the schematic (87.874) |
+| ff_hv_hot_wcs |  |  | startup not measured (1) |
+| ff_lv_cold | 32.594 | 0.035 | startup met on the schematic (32.594) |
+| ff_lv_hot |  |  | startup not measured (1) |
+| ss_hv_cold | 34.167 | 0.0355 | startup met on the schematic (34.167) |
+| ss_lv_cold_bcs | 32.774 | 0.037 | startup met on the schematic (32.774) |
+| ss_lv_hot | 37.561 | 0.0402 | startup met on the schematic (37.561) |
 
 <!-- crossings: end -->

@@ -158,10 +158,16 @@ From the model (rtl/duidac_model.sv in Icarus) through all 256 codes of both ran
 <!-- mismatch: end -->
 
 The range ratio is judged at the three corners without mismatch. Over mismatch, `make ratio-mismatch` (30
-fixed-seed samples of the compliance bench at tt, commit 2889601, schematic array before it was drawn) reads
-the full-scale sigma as 3.47 % in the high range and 3.51 % in the low range, and the range ratio between
-3.951 and 4.036 (sigma 0.49 %). One sample of the 30 lies outside 4 within 1 %, which design review R3
-(doc/design_review.rst) keeps open.
+fixed-seed samples of the compliance bench at tt and at fast_hot, commit f211957, extracted array, other blocks
+schematic) gives the spread below. The ratio of the two full scales is a count of identical PMOS feed units
+(8 to 2), so it holds much tighter than either full scale.
+
+| Corner | Range ratio, least to greatest | Ratio sigma | Full-scale sigma, high range | Full-scale sigma, low range |
+|---|---|---|---|---|
+| tt | 3.9858 to 4.0072 | 0.137 % | 0.29 % | 0.37 % |
+| fast_hot | 3.9873 to 4.0071 | 0.122 % | 0.25 % | 0.32 % |
+
+Three sigma of the ratio is 0.41 % (tt) and 0.37 % (fast_hot), and every sample lies within 0.36 % of 4.
 
 ## Noise and supply rejection
 

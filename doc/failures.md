@@ -404,3 +404,21 @@ run where a figure came out, but did not land, for the reason in item 49.
     2u the long stacks run at a high inversion coefficient, and their vdss is large. Fix: 4u/80u stacks.
     The same run then read 0.044 and 0.065 LSB/mV at worst and 0.35 and 0.43 LSB in the dip; 8u/80u read
     the same within 0.001 LSB/mV, so 4u was kept.
+52. **The compliance reader refused one mismatch sample: "goes back in time or index".** In `make
+    ratio-mismatch` on f211957, sample 13 at tt wrote comp_low.dat with the index at 10.999999986 at the
+    last point before the edge to state 12, 1.4e-8 below the point before it. ngspice's linearize
+    interpolates across the 20 ns edge and dipped there, and the reader allowed no step back beyond
+    1e-9. It is one run in 60; the first build of this bias (item 49) saw the same refusal in the
+    linearity bench when it ran with ngspice's default chgtol. Fix: tools/linearity.py and
+    tools/compliance.py allow a step back of at most 1e-6 in the index (a state is 1), and still refuse
+    a point that goes back in time or by a state. Their tests hold both cases. Read again with that
+    reader, sample 13 gives fs_ratio 3.9898.
+53. **The startup bench stopped when rst_n fell in operation.** In the crossings run of f211957 the startup
+    bench (then at xtrtol=7) stopped with "timestep too small ... cause unrecorded" at 420.002 us at ff,
+    1.08 V, 85 C and at ff, 1.32 V, 85 C, wcs, and in the CI run of 6b2f347 it stopped the same way at tt:
+    2 ns after rst_n falls with code 255 running in the high range, when all 19 cells go to the dump side
+    at once. Cause: the time-step control at a large simultaneous edge, as in design review R4; not
+    isolated further. Fix: the startup bench keeps ngspice's own trtol, as the top and supply benches do.
+    Hand runs with it went through at the three sign-off corners (t_ready_us 35.356 at tt, 34.263 at
+    slow_cold, 36.682 at fast_hot) and at the six crossings, and took about as long as the xtrtol runs on
+    the loaded machine.
