@@ -18,13 +18,13 @@ corner list of its own is judged there as at the sign-off corners.
 | ff_hv_hot_wcs | ff | 1.32 V | 85 C | wcs |
 
 The tables below are from the crossings run of commit f211957 (the revised bias, the drawn array's extracted
-netlist in every bench), with the compliance bench run again on commit d3d8161, where it starts from its
-operating point; they are written by `python3 tools/crossings_table.py build/crossings doc/crossings.md` from
-those runs' logs. Every figure that came out meets its row. The compliance bench of f211957, still on its
-supply ramp, stopped at ss_hv_cold with "timestep too small" during power-up (doc/failures.md, 49). The
-startup bench stopped at ff_lv_hot and ff_hv_hot_wcs 2 ns after rst_n falls in its reset during operation
-(420 us), so those rows have no figure here. Hand runs of the startup bench with ngspice's default trtol in
-place of xtrtol=7 went through there (doc/failures.md, 53): t_ready_us 37.067 at ff_lv_hot.
+netlist in every bench). The compliance bench was run again on commit d3d8161, where it starts from its
+operating point, and the startup bench by hand with ngspice's own trtol, as it stands from commit 6e3b9e9. The
+tables are written by `python3 tools/crossings_table.py build/crossings doc/crossings.md` from those runs' logs.
+Every bench gave its figures and met its rows at every crossing. In the run of f211957 the compliance bench,
+still on its supply ramp, stopped at ss_hv_cold during power-up (doc/failures.md, 49), and the startup bench at
+xtrtol=7 stopped at ff_lv_hot and ff_hv_hot_wcs 2 ns after rst_n falls in its reset during operation
+(doc/failures.md, 53).
 
 <!-- crossings: begin -->
 
@@ -76,11 +76,11 @@ place of xtrtol=7 went through there (doc/failures.md, 53): t_ready_us 37.067 at
 
 | crossing | t_ready_us | reset_to_zero_us | rows |
 |---|---|---|---|
-| ff_hv_hot_wcs |  |  | startup not measured (1) |
-| ff_lv_cold | 32.594 | 0.035 | startup met on the schematic (32.594) |
-| ff_lv_hot |  |  | startup not measured (1) |
-| ss_hv_cold | 34.167 | 0.0355 | startup met on the schematic (34.167) |
-| ss_lv_cold_bcs | 32.774 | 0.037 | startup met on the schematic (32.774) |
-| ss_lv_hot | 37.561 | 0.0402 | startup met on the schematic (37.561) |
+| ff_hv_hot_wcs | 37.327 | 0.0367 | startup met on the schematic (37.327) |
+| ff_lv_cold | 32.61 | 0.0354 | startup met on the schematic (32.61) |
+| ff_lv_hot | 37.067 | 0.0372 | startup met on the schematic (37.067) |
+| ss_hv_cold | 34.152 | 0.0361 | startup met on the schematic (34.152) |
+| ss_lv_cold_bcs | 32.752 | 0.0373 | startup met on the schematic (32.752) |
+| ss_lv_hot | 37.579 | 0.0406 | startup met on the schematic (37.579) |
 
 <!-- crossings: end -->
