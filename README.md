@@ -31,21 +31,21 @@ From `signoff run signoff/duidac.toml` (verdict: PASS), with the array extracted
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.033005 | LSB | tt | 0.033005 | 0.033005 | met on the schematic |
-| Main function at every corner: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.081382 | LSB | fast_hot | 0.018197 | 0.081382 | met on the schematic |
-| \|DNL\|, low range (4 uA), extracted array | at most 0.5 | 0.007025 | LSB | slow_cold | 0.005322 | 0.007025 | met on the schematic |
-| \|DNL\|, high range (16 uA), extracted array | at most 0.5 | 0.011661 | LSB | fast_hot | 0.006393 | 0.011661 | met on the schematic |
-| \|INL\|, low range, every sample of a fixed-seed 30-sample mismatch run, slow corner, 1.08 V, -20 C | at most 1 | 0.27981 | LSB | slow_cold sample 6 | 0.11891 | 0.27981 | met on the schematic |
-| \|INL\| at most 0.5 LSB over the same 30-sample run (stretch) | at most 0.5 | 0.27981 | LSB | slow_cold sample 6 | 0.11891 | 0.27981 | met on the schematic (stretch) |
-| Full-scale change as output and dump node move from 0.65 to 0.9 V, low range | at most 0.5 | 0.023832 | LSB | fast_hot | 0.017579 | 0.023832 | met on the schematic |
-| Full-scale change as output and dump node move from 0.65 to 0.9 V, high range | at most 0.5 | 0.057955 | LSB | fast_hot | 0.016336 | 0.057955 | met on the schematic |
-| Full-scale ratio of the high range to the low range, output at 0.75 V | at least 3.96, at most 4.04 | 3.9793 |  | fast_hot | 3.9793 | 3.9924 | met on the schematic |
-| Major-carry step (127 to 128 and back), high range, into 1 kOhm and 5 pF held at 0.75 V: time from the switching clock edge to within 0.5 LSB, extracted array | at most 1 | 0.0253 | us | fast_hot | 0.0123 | 0.0253 | met on the schematic |
-| Supply current less the current steered to the output or the dump node, worst code, high range | at most 40 | 12.329 | uA | tt | 12.329 | 12.329 | met on the schematic |
-| Worst phase margin of every feedback loop of the IP (the dump-node regulator, the bias replica loop and any other), at codes 0 and 255, both ranges, vcm 0.65 and 0.9 V | at least 45 | 61.95 | deg | fast_hot | 61.95 | 68.49 | met on the schematic |
-| From the end of a 10 us supply ramp, with the reference present and the logic in reset, to the output within 0.5 LSB of its final current and the dump node within 10 mV of vcm; worst of codes 0 and 255 and of a clock that starts late | at most 100 | 82.139 | us | fast_hot | 63.092 | 82.139 | met on the schematic |
-| \|Model full-scale current minus transistors'\|, low range, as a share of the transistors' | at most 1 | 0.000599 | % | tt | 0.000599 | 0.000599 | met on the schematic |
-| \|Model full-scale current minus transistors'\|, high range, as a share of the transistors' | at most 1 | 0.027357 | % | tt | 0.027357 | 0.027357 | met on the schematic |
+| Main function at typical: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.009148 | LSB | tt | 0.009148 | 0.009148 | met on the schematic |
+| Main function at every corner: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.016667 | LSB | fast_hot | 0.008356 | 0.016667 | met on the schematic |
+| \|DNL\|, low range (4 uA), extracted array | at most 0.5 | 0.009308 | LSB | fast_hot | 0.00568 | 0.009308 | met on the schematic |
+| \|DNL\|, high range (16 uA), extracted array | at most 0.5 | 0.017702 | LSB | fast_hot | 0.00627 | 0.017702 | met on the schematic |
+| \|INL\|, low range, every sample of a fixed-seed 30-sample mismatch run, slow corner, 1.08 V, -20 C | at most 1 | 0.30703 | LSB | slow_cold sample 20 | 0.080801 | 0.30703 | met on the schematic |
+| \|INL\| at most 0.5 LSB over the same 30-sample run (stretch) | at most 0.5 | 0.30703 | LSB | slow_cold sample 20 | 0.080801 | 0.30703 | met on the schematic (stretch) |
+| Full-scale change as output and dump node move from 0.65 to 0.9 V, low range | at most 0.5 | 0.040414 | LSB | fast_hot | 0.011707 | 0.040414 | met on the schematic |
+| Full-scale change as output and dump node move from 0.65 to 0.9 V, high range | at most 0.5 | 0.07977 | LSB | fast_hot | 0.011818 | 0.07977 | met on the schematic |
+| Full-scale ratio of the high range to the low range, output at 0.75 V | at least 3.96, at most 4.04 | 3.9957 |  | slow_cold | 3.9957 | 3.999 | met on the schematic |
+| Major-carry step (127 to 128 and back), high range, into 1 kOhm and 5 pF held at 0.75 V: time from the switching clock edge to within 0.5 LSB, extracted array | at most 1 | 0.0286 | us | fast_hot | 0.0119 | 0.0286 | met on the schematic |
+| Supply current less the current steered to the output or the dump node, worst code, high range | at most 40 | 29.235 | uA | tt | 29.235 | 29.235 | met on the schematic |
+| Worst phase margin of every feedback loop of the IP (the dump-node regulator, the bias replica loop and any other), at codes 0 and 255, both ranges, vcm 0.65 and 0.9 V | at least 45 | 67.65 | deg | fast_hot | 67.65 | 72.72 | met on the schematic |
+| From the end of a 10 us supply ramp, with the reference present and the logic in reset, to the output within 0.5 LSB of its final current and the dump node within 10 mV of vcm; worst of codes 0 and 255 and of a clock that starts late | at most 100 | 36.682 | us | fast_hot | 34.263 | 36.682 | met on the schematic |
+| \|Model full-scale current minus transistors'\|, low range, as a share of the transistors' | at most 1 | 2.8e-05 | % | tt | 2.8e-05 | 2.8e-05 | met on the schematic |
+| \|Model full-scale current minus transistors'\|, high range, as a share of the transistors' | at most 1 | 1.5e-05 | % | tt | 1.5e-05 | 1.5e-05 | met on the schematic |
 | Failures of the self-checking logic bench and of the reset test that fails on any unknown output | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Violations after detailed routing of the logic in the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 398.71 | ns | tt | 398.71 | 398.71 | met |
@@ -55,7 +55,7 @@ From `signoff run signoff/dac_array.toml` (verdict: PASS): DRC, LVS and extracti
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| \|DNL\| of the extracted array alone, worst of both ranges' unit currents, every corner | at most 0.5 | 0.011661 | LSB | fast_hot | 0.006933 | 0.011661 | met |
+| \|DNL\| of the extracted array alone, worst of both ranges' unit currents, every corner | at most 0.5 | 0.017702 | LSB | fast_hot | 0.00664 | 0.017702 | met |
 
 <!-- results: end -->
 
@@ -71,57 +71,73 @@ configuration (signoff/dac_array.toml) passes DRC with zero errors and LVS (1,08
 devices are dropped as shorted), and its planted fault (a unit of b3 wired to MSB cell 1, in the layout
 script) fails LVS. doc/layout.md describes the placement.
 
-Mismatch, from the inl row's 30 fixed-seed samples at slow_cold in the CI run of 516dfea (extracted array):
-every sample gives a figure. The worst |INL| is 0.280 LSB and the worst |DNL| 0.249 LSB in the low range,
-0.220 and 0.177 LSB in the high range. Over those samples the high range's full scale spreads with a sigma of
-3.97 %, and the ratio of the two full scales lies between 3.940 and 4.033 (sigma 0.53 %). The range_ratio row
-is judged at the three corners without mismatch. `make model-records` runs the real-number model through all
-256 codes of both ranges with each sample's cell currents from that run and reads the same worst figures
-(doc/datasheet.md gives their spread).
+Mismatch, from the inl row's 30 fixed-seed samples at slow_cold in the CI run of 6e3b9e9 (extracted array):
+every sample gives a figure. `make model-records` runs the real-number model through all 256 codes of both
+ranges with each sample's cell currents from that run: the worst |INL| is 0.307 LSB and the worst |DNL| 0.264
+LSB in the low range, 0.231 and 0.197 LSB in the high range (doc/datasheet.md gives their spread). The
+range_ratio row is judged at the three corners without mismatch.
 
-At typical, `make ratio-mismatch` (30 fixed-seed samples of the compliance bench, commit 2889601, schematic
-array before it was drawn) reads the full scale's sigma as 3.47 % in the high range and 3.51 % in the low
-range, and the range ratio between 3.951 and 4.036 (sigma 0.49 %): one sample of the 30 lies outside 4
-within 1 % (design review R3, open).
+`make ratio-mismatch` (30 fixed-seed samples of the compliance bench at tt and at fast_hot, commit f211957,
+extracted array) reads the range ratio between 3.9858 and 4.0072 with a sigma of 0.137 % at tt, and between
+3.9873 and 4.0071 with a sigma of 0.122 % at fast_hot: three sigma is 0.41 % and 0.37 %, within the 1 % aimed
+at. The full scale's sigma is 0.29 % (high range) and 0.37 % (low range) at tt.
 
-The figures above are from a CI run (`.ci/run` in a clean clone of commit 516dfea), which took 27.1 minutes
-on this machine's 8 cores (199 CPU-minutes of user time). It ended SIGNOFF PASS for both configurations, with
-every row met, the four planted faults caught (two in circuits, one in the layout, one in the logic) and the
-220 measurement tests passed. The CI run of 3e24e2f, the first with the flow bench, gave the same table in 24.9
-minutes and 181 CPU-minutes. The model bench reads the model's full scale within 0.0006 % (low range) and
-0.027 % (high range) of a whole-DAC transistor run at tt; the logic bench ran 27,536 checks with no failure;
-the routed logic has no violation, 398.7 ns of setup slack and 0.115 ns of hold slack (doc/flow.md).
+The bias was drawn anew for low noise, supply rejection and the range ratio (doc/circuits.md). Its goals are
+judged outside CI, at code 255, on the extracted array with the other blocks as schematics:
 
-Time of each bench's runs in the CI run of 516dfea, as ngspice's `rusage time` line that ends each deck
+| figure | goal | result | run |
+|---|---|---|---|
+| noise from 1 kHz up, high / low range | at most 15 / 7 pA/sqrt(Hz) | 13.8 / 5.4 | make noise on f8b9e8b, worst of three corners, estimate from .noise |
+| noise, 1 Hz to 20 Hz, high / low | at most 1 / 0.3 nA rms | 0.375 / 0.129 | same |
+| noise, 1 Hz to 10 kHz, high / low | at most 2.5 / 1 nA rms | 1.20 / 0.480 | same |
+| supply sensitivity, 100 Hz to 10 MHz | at most 0.1 LSB/mV | 0.082 (low range, slow_cold) | make psrr on f8b9e8b, three corners |
+| 10 mV, 30 us supply dip | at most 1 LSB | 0.62 (low range, slow_cold) | same |
+| range ratio without mismatch, corners and crossings | within 0.25 % | -0.11 % to -0.02 % | CI run of 6e3b9e9; crossings (doc/crossings.md) |
+| range ratio over mismatch, three sigma | within 1 % | 0.41 % (tt), 0.37 % (fast_hot) | make ratio-mismatch on f211957 |
+| start-up and range change to 0.5 LSB | at most 40 us | 36.7 us; 12.7 us | CI run of 6e3b9e9 (t_ready_us, range_settle_us) |
+| worst phase margin | at least 55 deg | 67.65 deg | CI run of 6e3b9e9 |
+| supply current less the steered current | at most 30 uA | 29.2 uA | CI run of 6e3b9e9 |
+
+At the former bias the same figures were 77 and 23 pA/sqrt(Hz) at 1 kHz, 1.3 and 4.0 LSB/mV, a range ratio
+0.52 % low and 81 us of start-up (design review B1, R3 and R5). At ss, 1.08 V, 85 C, a crossing, the psrr bench
+reads 0.044 and 0.065 LSB/mV (hand run, design review B6).
+
+The figures above are from a CI run (`.ci/run` in a clean clone of commit 6e3b9e9, empty HOME), which took 35.0
+minutes on this machine's 8 cores, 220 CPU-minutes of user time, with other runs sharing the machine for part
+of it. It ended SIGNOFF PASS for both configurations, with every row met, the four planted faults caught (two
+in circuits, one in the layout, one in the logic) and the 249 measurement tests passed. The model bench reads
+the model's full scale within 0.000028 % (low range) and 0.000015 % (high range) of a whole-DAC transistor run
+at tt; the logic bench ran 26,862 checks and the reset test 462 with no failure; the routed logic has no
+violation, 398.7 ns of setup slack and 0.115 ns of hold slack (doc/flow.md). That CI time is over the
+120 CPU-minutes that a two-core machine allows, and is not yet cut.
+
+Time of each bench's runs in the CI run of 6e3b9e9, as ngspice's `rusage time` line that ends each deck
 reports it ("Total analysis time"; `python3 tools/bench_times.py without=logic,flow build/signoff/duidac/spec
 README.md` writes the table). The logic bench (Icarus, about 2 s) and the flow bench (OpenROAD, about 1.5
-minutes of wall time on 2 cores) run no ngspice. The runs shared the machine's 8 cores, one ngspice thread each, so ngspice's figure includes time
-spent waiting for a core: read it as the share of the run, not as pure CPU time. The top and supply benches
-run as two halves side by side (benches/halves.sh), and a run's time is the sum of both. The extracted array
-costs the benches about 50 % more analysis time than the schematic did (the array bench at tt, hand runs:
-85 s against 54 s). The linearity bench now steps through 21 code states a range, against 3
-before, to read each cell from the output. The settle and startup benches run with xtrtol=7 (59 % and 62 %
-of the time points); the top and supply benches keep ngspice's own trtol, since with xtrtol=7 the top bench
-stopped at four of the six crossings (doc/failures.md, 45). The model bench's time is that of its two ngspice runs,
-which run side by side. The array bench of signoff/dac_array.toml took 2.1 to 2.8 minutes a corner in the same
-run. The 256-code supply sweep (`make supply-full`, not in CI, 5 ns
-clock edges, schematic array) took about 73 CPU-minutes (doc/supply_full.md).
+minutes of wall time on 2 cores) run no ngspice. The runs shared the machine's 8 cores, one ngspice thread
+each, so ngspice's figure includes time spent waiting for a core: read it as the share of the run, not as pure
+CPU time. The top and supply benches run as two halves side by side (benches/halves.sh), and a run's time is
+the sum of both. The static-code benches (linearity, array, the model's block run) and the compliance bench
+start from the DC operating point (doc/failures.md, 49). The settle bench runs with xtrtol=7; the top, supply
+and startup benches keep ngspice's own trtol (doc/failures.md, 45 and 53). The model bench's time is that of
+its two ngspice runs, which run side by side. The 256-code supply sweep (`make supply-full`, not in CI, 5 ns
+clock edges, schematic array, former bias) took about 73 CPU-minutes (doc/supply_full.md).
 
 <!-- times: begin -->
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| compliance | 3 | fast_hot 1.1; slow_cold 1.3; tt 1.1 | 3.6 |
+| compliance | 3 | fast_hot 1.1; slow_cold 1.0; tt 1.1 | 3.2 |
 | flow | 1 | no ngspice run | |
-| linearity | 33 | fast_hot 2.4; slow_cold 2.8; tt 2.4; 30 samples 1.8 to 2.7 | 68.2 |
+| linearity | 33 | fast_hot 2.9; slow_cold 3.9; tt 3.5; 30 samples 1.5 to 3.9 | 82.9 |
 | logic | 1 | no ngspice run | |
-| loop | 3 | fast_hot 6.1; slow_cold 6.4; tt 9.4 | 22.0 |
-| model | 1 | tt 2.9 | 2.9 |
-| settle | 3 | fast_hot 2.4; slow_cold 2.5; tt 2.1 | 7.0 |
-| startup | 3 | fast_hot 3.5; slow_cold 3.6; tt 4.1 | 11.2 |
-| supply | 1 | tt 18.4 | 18.4 |
-| top | 3 | fast_hot 40.2; slow_cold 42.3; tt 40.6 | 123.1 |
-| all | 50 | | 256.4 |
+| loop | 3 | fast_hot 7.4; slow_cold 8.2; tt 9.3 | 25.0 |
+| model | 1 | tt 3.1 | 3.1 |
+| settle | 3 | fast_hot 3.1; slow_cold 2.4; tt 2.7 | 8.2 |
+| startup | 3 | fast_hot 5.5; slow_cold 6.4; tt 7.4 | 19.3 |
+| supply | 1 | tt 20.3 | 20.3 |
+| top | 3 | fast_hot 52.1; slow_cold 53.1; tt 52.3 | 157.5 |
+| all | 50 | | 319.5 |
 
 <!-- times: end -->
 
@@ -141,10 +157,10 @@ failed stands on the pending list.
 ## Reset and range changes
 
 rst_n is asynchronous: every cell goes to the dump side at once, and the output is within 0.5 LSB of code 0
-0.034 to 0.036 us after rst_n falls (reset_to_zero_us, startup bench, CI run of 516dfea, extracted array).
+0.036 to 0.038 us after rst_n falls (reset_to_zero_us, startup bench, CI run of 6e3b9e9, extracted array).
 After release the DAC is at code 0 in the low range. A range change, after reset or at any clock edge, moves
-the bias's gate line: allow the 69 to 82 us of range_settle_us (top bench, same run) before you rely on codes
-in the new range. rngq changes the bias at the
+the bias's gate line: allow the 9.2 to 12.7 us of range_settle_us (top bench, same run) before you rely on
+codes in the new range. rngq changes the bias at the
 rising clock edge, half a period before the cells take the code registered with it.
 
 ## Files

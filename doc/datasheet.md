@@ -64,8 +64,9 @@ The sign-off corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs pas
 
 The output current is code x LSB above the code-0 current, with the LSB taken from the end points
 (LSB = (I(255) - I(0)) / 255). The nominal LSB is 15.625 nA in the low range and 62.5 nA in the high range, so code
-255 sinks 3.98 uA or 15.94 uA. In the CI run of 516dfea, the linearity bench at tt (extracted array, other
-blocks schematic) reads 3.998 uA and 15.962 uA at code 255.
+255 sinks 3.98 uA or 15.94 uA. In the CI run of 6e3b9e9, the linearity bench (extracted array, other blocks
+schematic) reads 3.974 uA and 15.888 uA at code 255 at tt, 3.955 and 15.802 uA at slow_cold and 3.931 and
+15.721 uA at fast_hot, with the nominal 1 uA reference.
 
 A code and its range are registered on the rising edge of clk. The retiming flip-flops take the decoded cells
 on the falling edge that follows, so the output moves half a clock period (0.5 us at 1 MHz) after the rising
@@ -79,14 +80,14 @@ Choose the low range whenever the ambient current stays below 4 uA, because its 
 the high range for up to 16 uA.
 
 The range changes at the rising clock edge that registers rng, half a period before the cells take the code
-registered with it. A range change moves the gate line of the whole array, which then takes 69 to 82 us to
-settle (range_settle_us of the top bench, CI run of 516dfea, extracted array, other blocks schematic). You
+registered with it. A range change moves the gate line of the whole array, which then takes 9.2 to 12.7 us to
+settle (range_settle_us of the top bench, CI run of 6e3b9e9, extracted array, other blocks schematic). You
 must allow that time before you rely on codes in the new range.
 
 ### Reset and start-up
 
 rst_n is asynchronous. When it falls, every cell goes to the dump side at once, and the output is within
-0.5 LSB of code 0 after 0.034 to 0.036 us (reset_to_zero_us of the startup bench, CI run of 516dfea, extracted
+0.5 LSB of code 0 after 0.036 to 0.038 us (reset_to_zero_us of the startup bench, CI run of 6e3b9e9, extracted
 array, other blocks schematic). After release the DAC is at code 0 in the low range. If you were in the high
 range before the reset, set rng again and allow the range change's settling time.
 
@@ -103,30 +104,30 @@ is listed. A row whose bench is not built yet reads "not measured".
 
 <!-- results: begin -->
 
-From the CI run of 516dfea: `signoff run signoff/duidac.toml` (verdict PASS) and `signoff run signoff/dac_array.toml` (verdict PASS). Where gives the corner (and mismatch sample) of the worst figure. Source says whether the figure comes from the model, the schematic or the extracted layout, or from the logic's own tools.
+From the CI run of 6e3b9e9: `signoff run signoff/duidac.toml` (verdict PASS) and `signoff run signoff/dac_array.toml` (verdict PASS). Where gives the corner (and mismatch sample) of the worst figure. Source says whether the figure comes from the model, the schematic or the extracted layout, or from the logic's own tools.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| Main function at typical: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.033005 | LSB | tt | extracted array, other blocks schematic | met |
-| Main function at every corner: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.081382 | LSB | fast_hot | extracted array, other blocks schematic | met |
-| \|DNL\|, low range (4 uA), extracted array | at most 0.5 | 0.007025 | LSB | slow_cold | extracted array, other blocks schematic | met |
-| \|DNL\|, high range (16 uA), extracted array | at most 0.5 | 0.011661 | LSB | fast_hot | extracted array, other blocks schematic | met |
-| \|INL\|, low range, every sample of a fixed-seed 30-sample mismatch run, slow corner, 1.08 V, -20 C | at most 1 | 0.27981 | LSB | slow_cold sample 6 | extracted array, other blocks schematic | met |
-| \|INL\| at most 0.5 LSB over the same 30-sample run (stretch) | at most 0.5 | 0.27981 | LSB | slow_cold sample 6 | extracted array, other blocks schematic | met (stretch, gates nothing) |
-| Full-scale change as output and dump node move from 0.65 to 0.9 V, low range | at most 0.5 | 0.023832 | LSB | fast_hot | extracted array, other blocks schematic | met |
-| Full-scale change as output and dump node move from 0.65 to 0.9 V, high range | at most 0.5 | 0.057955 | LSB | fast_hot | extracted array, other blocks schematic | met |
-| Full-scale ratio of the high range to the low range, output at 0.75 V | at least 3.96, at most 4.04 | 3.979345 |  | fast_hot | extracted array, other blocks schematic | met |
-| Major-carry step (127 to 128 and back), high range, into 1 kOhm and 5 pF held at 0.75 V: time from the switching clock edge to within 0.5 LSB, extracted array | at most 1 | 0.0253 | us | fast_hot | extracted array, other blocks schematic | met |
-| Supply current less the current steered to the output or the dump node, worst code, high range | at most 40 | 12.3291 | uA | tt | extracted array, other blocks schematic | met |
-| Worst phase margin of every feedback loop of the IP (the dump-node regulator, the bias replica loop and any other), at codes 0 and 255, both ranges, vcm 0.65 and 0.9 V | at least 45 | 61.95 | deg | fast_hot | extracted array, other blocks schematic | met |
-| From the end of a 10 us supply ramp, with the reference present and the logic in reset, to the output within 0.5 LSB of its final current and the dump node within 10 mV of vcm; worst of codes 0 and 255 and of a clock that starts late | at most 100 | 82.139 | us | fast_hot | extracted array, other blocks schematic | met |
-| \|Model full-scale current minus transistors'\|, low range, as a share of the transistors' | at most 1 | 0.000599 | % | tt | model in Icarus against the whole DAC (extracted array, other blocks schematic) | met |
-| \|Model full-scale current minus transistors'\|, high range, as a share of the transistors' | at most 1 | 0.027357 | % | tt | model in Icarus against the whole DAC (extracted array, other blocks schematic) | met |
+| Main function at typical: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.009148 | LSB | tt | extracted array, other blocks schematic | met |
+| Main function at every corner: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.016667 | LSB | fast_hot | extracted array, other blocks schematic | met |
+| \|DNL\|, low range (4 uA), extracted array | at most 0.5 | 0.009308 | LSB | fast_hot | extracted array, other blocks schematic | met |
+| \|DNL\|, high range (16 uA), extracted array | at most 0.5 | 0.017702 | LSB | fast_hot | extracted array, other blocks schematic | met |
+| \|INL\|, low range, every sample of a fixed-seed 30-sample mismatch run, slow corner, 1.08 V, -20 C | at most 1 | 0.307032 | LSB | slow_cold sample 20 | extracted array, other blocks schematic | met |
+| \|INL\| at most 0.5 LSB over the same 30-sample run (stretch) | at most 0.5 | 0.307032 | LSB | slow_cold sample 20 | extracted array, other blocks schematic | met (stretch, gates nothing) |
+| Full-scale change as output and dump node move from 0.65 to 0.9 V, low range | at most 0.5 | 0.040414 | LSB | fast_hot | extracted array, other blocks schematic | met |
+| Full-scale change as output and dump node move from 0.65 to 0.9 V, high range | at most 0.5 | 0.07977 | LSB | fast_hot | extracted array, other blocks schematic | met |
+| Full-scale ratio of the high range to the low range, output at 0.75 V | at least 3.96, at most 4.04 | 3.995745 |  | slow_cold | extracted array, other blocks schematic | met |
+| Major-carry step (127 to 128 and back), high range, into 1 kOhm and 5 pF held at 0.75 V: time from the switching clock edge to within 0.5 LSB, extracted array | at most 1 | 0.0286 | us | fast_hot | extracted array, other blocks schematic | met |
+| Supply current less the current steered to the output or the dump node, worst code, high range | at most 40 | 29.2351 | uA | tt | extracted array, other blocks schematic | met |
+| Worst phase margin of every feedback loop of the IP (the dump-node regulator, the bias replica loop and any other), at codes 0 and 255, both ranges, vcm 0.65 and 0.9 V | at least 45 | 67.65 | deg | fast_hot | extracted array, other blocks schematic | met |
+| From the end of a 10 us supply ramp, with the reference present and the logic in reset, to the output within 0.5 LSB of its final current and the dump node within 10 mV of vcm; worst of codes 0 and 255 and of a clock that starts late | at most 100 | 36.682 | us | fast_hot | extracted array, other blocks schematic | met |
+| \|Model full-scale current minus transistors'\|, low range, as a share of the transistors' | at most 1 | 2.8e-05 | % | tt | model in Icarus against the whole DAC (extracted array, other blocks schematic) | met |
+| \|Model full-scale current minus transistors'\|, high range, as a share of the transistors' | at most 1 | 1.5e-05 | % | tt | model in Icarus against the whole DAC (extracted array, other blocks schematic) | met |
 | Failures of the self-checking logic bench and of the reset test that fails on any unknown output | at most 0 | 0.0 |  | tt | logic (RTL) in Icarus | met |
 | Violations after detailed routing of the logic in the kit's stock OpenROAD flow | at most 0 | 0.0 |  | tt | routed logic, OpenROAD | met |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 398.7146 | ns | tt | routed logic, OpenROAD | met |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.115 | ns | tt | routed logic, OpenROAD | met |
-| \|DNL\| of the extracted array alone, worst of both ranges' unit currents, every corner | at most 0.5 | 0.011661 | LSB | fast_hot | extracted layout | met |
+| \|DNL\| of the extracted array alone, worst of both ranges' unit currents, every corner | at most 0.5 | 0.017702 | LSB | fast_hot | extracted layout | met |
 
 The drawn array's checks in the same run (signoff/dac_array.toml):
 
@@ -146,14 +147,14 @@ and DNL spread below.
 
 <!-- mismatch: begin -->
 
-From the model (rtl/duidac_model.sv in Icarus) through all 256 codes of both ranges, with the cell currents of each of the 30 mismatch samples at slow_cold of the linearity bench in the CI run of 516dfea (extracted array, other blocks schematic). `make model-records` writes these figures.
+From the model (rtl/duidac_model.sv in Icarus) through all 256 codes of both ranges, with the cell currents of each of the 30 mismatch samples at slow_cold of the linearity bench in the CI run of 6e3b9e9 (extracted array, other blocks schematic). `make model-records` writes these figures.
 
 | Range | Figure | Worst (LSB) | Worst sample | Mean of the samples' worst (LSB) | Sigma of the samples' worst (LSB) |
 |---|---|---|---|---|---|
-| low (4 uA) | \|INL\| | 0.280 | 6 | 0.190 | 0.049 |
-| low (4 uA) | \|DNL\| | 0.249 | 20 | 0.135 | 0.041 |
-| high (16 uA) | \|INL\| | 0.220 | 6 | 0.140 | 0.039 |
-| high (16 uA) | \|DNL\| | 0.177 | 20 | 0.097 | 0.030 |
+| low (4 uA) | \|INL\| | 0.307 | 20 | 0.177 | 0.058 |
+| low (4 uA) | \|DNL\| | 0.264 | 8 | 0.140 | 0.043 |
+| high (16 uA) | \|INL\| | 0.231 | 20 | 0.128 | 0.043 |
+| high (16 uA) | \|DNL\| | 0.197 | 8 | 0.100 | 0.032 |
 
 <!-- mismatch: end -->
 
@@ -236,7 +237,7 @@ with the 1 LSB goal.
 
 ## Plots
 
-Every plot below except the layout picture is from the CI run of 516dfea, with the array as its extracted
+Every plot below except the layout picture and the noise and supply-rejection plots above is from the CI run of 6e3b9e9, with the array as its extracted
 layout (capacitance only) and the other blocks as schematics with estimated wire loads. The footer of each
 plot names its bench.
 

@@ -12,3 +12,6 @@ outside CI. Its one recorded run:
 The CI bench's 36 codes read 12.490 uA at most (code 32) in its own run at tt, so the subset reaches the
 full sweep's worst within 0.01 uA. Limit: 40 uA (row supply). The supply current counted is the IP's,
 less the array's dump current read through VDMP (F11); the logic's and the reference's supplies are apart.
+
+That run predates the revised bias, which draws about 17 uA more: the CI run of 6e3b9e9 reads idd_max_ua
+29.235 over the CI bench's 36 codes at tt. The 256-code sweep has not been run on the revised bias.
