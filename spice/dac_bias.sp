@@ -71,7 +71,7 @@ XRnb nbs nbias vss rppd w=0.5u l=20u              ; 10 kOhm: keeps the regulator
 XCwn nbias vss cparasitic c=50f                   ; wire to the regulator
 
 *** low-noise feed of the replica
-* big unit: 4u/40u PMOS stack at 250 nA (gm/I near 8 /V); eight in the diode bank, eight into r. Two feed
+* big unit: 4u/40u PMOS stack at 250 nA, long for low flicker noise; eight in the diode bank, eight into r. Two feed
 * units are always on and six go to r in the high range only: range ratio 8/2 by count. The six are steered
 * at their drains, so the off state has no gate leakage in the ratio; the switch that is off has its gate at
 * vdd and its source at r or fs, 0.4 V or more below it.
