@@ -52,8 +52,14 @@ layout-png: $(LAYOUT_GDS)
 	PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -t \
 	  -rd gds=$(LAYOUT_GDS) -rd png=doc/plots/dac_array_layout.png -r layout/plot_layout.py
 
+# The halves' logs show each code entry as it reaches the logic; the table follows at the end
+SIM_DIR := build/sim
 sim: cosim
-	$(SIGNOFF) sim signoff/duidac.toml top --corner tt --samples 0
+	@rm -rf $(SIM_DIR); mkdir -p $(SIM_DIR)
+	@echo "sim: top bench at tt, two halves side by side (36 and 38 code entries); progress from $(SIM_DIR)"
+	@$(SIGNOFF) sim signoff/duidac.toml top --corner tt --samples 0 --out $(SIM_DIR) > $(SIM_DIR)/table.txt 2>&1 & \
+	  pid=$$!; $(PYTHON) tools/progress.py '$(SIM_DIR)/spec/top/tt/top_*.log' $$pid; \
+	  wait $$pid; status=$$?; cat $(SIM_DIR)/table.txt; exit $$status
 
 test:
 	bash tests/resolution.sh
@@ -87,7 +93,7 @@ supply-full: cosim
 
 # The block benches once at each corner crossing (crossings/duidac.toml, outside CI), four runs at a time;
 # the table goes into doc/crossings.md.
-CROSS_BENCHES := compliance linearity loop settle startup
+CROSS_BENCHES := compliance linearity loop settle startup top
 CROSS_CORNERS := ss_hv_cold ff_lv_hot ff_lv_cold ss_lv_hot ss_lv_cold_bcs ff_hv_hot_wcs
 crossings: cosim
 	@mkdir -p build/crossings
@@ -125,8 +131,9 @@ ratio-mismatch:
 	  $(PYTHON) tools/sample_stats.py build/ratio/$$c/spec compliance fs_ratio lsb_high_na lsb_low_na || exit 1; done
 
 # Records too long for CI, by the model: each mismatch sample's cells from the linearity bench at
-# RECORDS_CORNER (30 fixed-seed samples, or the folders of an earlier run given as RECORDS_RUN), then all
-# 256 codes in both ranges through the model in Icarus, and the spread of INL and DNL.
+# RECORDS_CORNER (30 fixed-seed samples in both ranges, or the folders of an earlier run given as RECORDS_RUN,
+# which must hold both ranges: CI's samples hold the low range alone), then all 256 codes in both ranges
+# through the model in Icarus, and the spread of INL and DNL.
 RECORDS_CORNER ?= slow_cold
 RECORDS_DIR    := build/records
 RECORDS_RUN    ?= $(RECORDS_DIR)/linearity/spec/linearity
@@ -134,7 +141,7 @@ model-records:
 	@mkdir -p $(RECORDS_DIR)
 	@if [ "$(RECORDS_RUN)" = "$(RECORDS_DIR)/linearity/spec/linearity" ]; then \
 	  echo "model-records: linearity bench, 30 samples at $(RECORDS_CORNER)"; \
-	  $(SIGNOFF) sim signoff/duidac.toml linearity --corner $(RECORDS_CORNER) --samples 30 \
+	  LIN_RANGES=2 $(SIGNOFF) sim signoff/duidac.toml linearity --corner $(RECORDS_CORNER) --samples 30 \
 	    --out $(RECORDS_DIR)/linearity > $(RECORDS_DIR)/linearity.log 2>&1 || exit 1; fi
 	$(IVERILOG) -g2012 -Wall -Itb -o $(RECORDS_DIR)/codes.vvp tb/duidac_model_tb.sv rtl/duidac_model.sv rtl/duidac_logic.sv
 	@set -e; for n in $$(seq 1 30); do run=$(RECORDS_RUN)/$(RECORDS_CORNER)_sample_$$n; \

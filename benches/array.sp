@@ -5,5 +5,6 @@
 .include ../spice/dac_lvl.sp
 .include ../spice/dac_reg.sp
 .include ../spice/duidac_core.sp
+.param lin_ranges = 2
 .include static_codes.inc
 .end

@@ -99,5 +99,6 @@ wrdata comp_low.dat v(k) iout_a v(dump) v(vcm) v(iout) x1 s1
 
 * CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)
 rusage time
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -5,21 +5,55 @@ set -u
 [ $# -eq 4 ] || { echo "usage: halves.sh BENCH HALF1 HALF2 TOOL"; exit 2; }
 bench=$1 first=$2 second=$3 tool=$4
 root=$(pwd)
+export ROOT="$root"  # for the decks' shell line (tools/ngspice_cpu.sh), as signoff sets it in a deck bench
 cd "${SIGNOFF_DIR:?the sign-off run sets SIGNOFF_DIR}" || exit 1
+
+# a half that ngspice stopped with "timestep too small" (design review R4), or that did not finish
+stopped() {
+  grep -q -i 'timestep too small' "$1" || ! grep -q 'Total analysis time' "$1"
+}
 
 # start both halves, one ngspice thread each, side by side to halve the bench's wall time
 for half in "$first" "$second"; do
   cp "$root/build/cosim/${bench}_$half.vvp" . || { echo "$bench: build/cosim/${bench}_$half.vvp is missing (make cosim)"; exit 1; }
-  echo "$bench: half $half started"
+  echo "$bench: half $half started (xtrtol=7)"
   ngspice -b "$root/benches/${bench}_$half.sp" > "${bench}_$half.log" 2>&1 &
   eval "pid_$half=\$!"
 done
-
-# wait for both, then measure over both
-status=0
 for half in "$first" "$second"; do
   eval "pid=\$pid_$half"
-  if wait "$pid"; then echo "$bench: half $half done"; else echo "$bench: half $half failed (${bench}_$half.log)"; status=1; fi
+  wait "$pid"
+  eval "rc_$half=\$?"
+done
+
+# Rerun a stopped half at ngspice's own trtol for XSPICE circuits (1): every stop seen so far sat at
+# xtrtol=7 and went through at 1 (doc/failures.md, 54 and 55). The first attempt's log is kept.
+rerun=""
+for half in "$first" "$second"; do
+  if stopped "${bench}_$half.log"; then
+    mv "${bench}_$half.log" "${bench}_${half}_xtrtol7.log"
+    sed -n 's/^\(doAnalyses: TRAN: *Timestep too small; time = [^,]*\).*/\1/p' "${bench}_${half}_xtrtol7.log" | head -1 \
+      | sed "s/^/$bench: half $half stopped at xtrtol=7: /"
+    sed -e 's/^set xtrtol=7$/set xtrtol=1/' -e "s#^\.include whole_dac\.inc#.include $root/benches/whole_dac.inc#" \
+      "$root/benches/${bench}_$half.sp" > "${bench}_${half}_trtol1.sp"
+    echo "$bench: half $half rerun at ngspice's own trtol"
+    ngspice -b "${bench}_${half}_trtol1.sp" > "${bench}_$half.log" 2>&1 &
+    eval "pid_$half=\$!"
+    rerun="$rerun $half"
+  fi
+done
+for half in $rerun; do
+  eval "pid=\$pid_$half"
+  wait "$pid"
+  eval "rc_$half=\$?"
+done
+
+# judge both, then measure over both
+status=0
+for half in "$first" "$second"; do
+  eval "rc=\$rc_$half"
+  if [ "$rc" -eq 0 ] && ! stopped "${bench}_$half.log"; then echo "$bench: half $half done"
+  else echo "$bench: half $half failed (${bench}_$half.log)"; status=1; fi
 done
 [ "$status" -eq 0 ] || exit 1
 exec python3 "$root/$tool" "$root/benches/cosim/${bench}_$first.hex" "${bench}_$first.dat" \

@@ -69,7 +69,8 @@ XDUT vdd 0 iref vcm rng q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q
 .nodeset v(xdut.xbias.r)=0.6 v(xdut.vbn)=0.3
 * noopiter: straight to gmin stepping, which every operating point here needed anyway; 40 % fewer Newton
 * iterations an operating point, the same figures (doc/failures.md 36)
-.option noopiter
+* KLU: half the bench's time at tt (most of it in the eight operating points), the same margins to 1e-7
+.option noopiter klu
 
 .control
 foreach code 0 255
@@ -140,5 +141,6 @@ foreach code 0 255
 end
 * CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)
 rusage time
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -3,6 +3,7 @@
 
 set -u
 root=$(pwd)
+export ROOT="$root"  # for the decks' shell line (tools/ngspice_cpu.sh), as signoff sets it in a deck bench
 cd "${SIGNOFF_DIR:?the sign-off run sets SIGNOFF_DIR}" || exit 1
 
 # start the block run of the cells and the whole-DAC run side by side, one ngspice thread each

@@ -4,5 +4,6 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include ../spice/duidac_core.sp
+.param lin_ranges = 2
 .include static_codes.inc
 .end

@@ -17,5 +17,6 @@ tran 100n 130u 0 500n
 wrdata model_dac.dat v(clk) i(vio)
 * CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)
 rusage time
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -109,5 +109,6 @@ foreach rg 1 0
 end
 * CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)
 rusage time
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -46,5 +46,6 @@ tran 100n 92u 0 500n
 wrdata settle.dat v(clk) i(vrl)
 * CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)
 rusage time
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

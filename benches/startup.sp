@@ -45,5 +45,6 @@ wrdata startup.dat v(vsup) v(clk) i(vrl) v(xdut.dump) v(vcm) v(rst_n)
 wrdata startup_nodes.dat i(vio) v(xdut.xan.vbn) v(xdut.xan.vdrvh)
 * CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)
 rusage time
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

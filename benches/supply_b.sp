@@ -9,17 +9,19 @@
 Vck1 ck1 0 PULSE(0 {vdd} 2u 1n 1n 499n 1u 1)
 Vck2 cks ck1 PULSE(0 {vdd} 80u 1n 1n 499n 1u 18)
 
-* the IP's supply through Vsup, the array's dump current through VDMP in duidac_an (F11); trtol as in
+* the IP's supply through Vsup, the array's dump current through VDMP in duidac_an (F11); xtrtol as in
 * top_high.sp
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) i(vsup) i(v.xdut.xan.vdmp)
-tran 100n 99u 0 500n
+set xtrtol=7
+tran 100n 99u 0 200n
 let idd = -i(vsup)
 let idump = i(v.xdut.xan.vdmp)
 wrdata supply_b.dat v(clk) idd idump
 * CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)
 rusage time
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

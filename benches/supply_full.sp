@@ -38,5 +38,6 @@ let idump = i(v.xdut.xan.vdmp)
 wrdata supply.dat v(clk) idd idump
 * CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)
 rusage time
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -9,15 +9,18 @@
 Vck1 ck1 0 PULSE(0 {vdd} 2u 1n 1n 499n 1u 1)
 Vck2 cks ck1 PULSE(0 {vdd} 80u 1n 1n 499n 1u 35)
 
-* trtol stays at ngspice's value for XSPICE circuits: with xtrtol=7 the top bench stopped with "timestep
-* too small" at a rising clock edge at four of the six corner crossings (doc/failures.md, 45)
+* xtrtol=7 with steps of at most 200 ns takes 55 % of the time points of ngspice's own trtol for XSPICE
+* circuits; with 500 ns steps it stopped at slow_cold (design review R4). benches/halves.sh reruns a half
+* that stops with "timestep too small" at ngspice's own trtol (doc/failures.md, 54 and 55).
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) i(vio)
-tran 100n 116u 0 500n
+set xtrtol=7
+tran 100n 116u 0 200n
 wrdata top_high.dat v(clk) i(vio)
 * CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)
 rusage time
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -11,14 +11,16 @@ Vck1 ck1 0 PULSE(0 {vdd} 2u 1n 1n 499n 1u 1)
 Vck2 ck2 ck1 PULSE(0 {vdd} 80u 1n 1n 499n 1u 2)
 Vck3 cks ck2 PULSE(0 {vdd} 182u 1n 1n 499n 1u 35)
 
-* trtol as in top_high.sp
+* xtrtol as in top_high.sp
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) i(vio)
-tran 100n 218u 0 500n
+set xtrtol=7
+tran 100n 218u 0 200n
 wrdata top_low.dat v(clk) i(vio)
 * CPU time of the analyses, for the README's table of bench times (tools/bench_times.py)
 rusage time
+shell sh $ROOT/tools/ngspice_cpu.sh
 .endc
 .end

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Bench CPU times of a sign-off run, as a table for the README.
 
-Every bench deck ends with ngspice's `rusage time`, which prints the time of its analyses (on a loaded
-machine more than their CPU time):
-    Total analysis time (seconds) = 30.4095
+Every bench deck ends with a shell line that runs tools/ngspice_cpu.sh, which prints the CPU time (user
+and system) of the ngspice process so far; ngspice's own `rusage time` gives elapsed time, which a loaded
+machine stretches:
+    ngspice CPU time (seconds) = 30.41
 The sign-off run keeps each run's ngspice output: run.log for a deck bench, one NAME.log an ngspice run
 for a command bench (command.log and post.log are the scripts' own and are skipped). A run's CPU time is
-the sum over its ngspice logs of the last such line of each (ngspice adds up its analyses).
+the sum over its ngspice logs of the last such line of each.
 
 Usage:  python3 tools/bench_times.py [without=BENCH,BENCH] SPEC_DIR [README]
   without   benches that run no ngspice (the logic bench in Icarus, the flow in OpenROAD): listed as such
@@ -20,7 +21,7 @@ import re
 import sys
 from pathlib import Path
 
-LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$")
+LINE = re.compile(r"^ngspice CPU time \(seconds\) = (\S+)\s*$")
 SKIP = {"command.log", "post.log"}
 BEGIN, END = "<!-- times: begin -->", "<!-- times: end -->"
 
@@ -30,10 +31,10 @@ class TimesError(ValueError):
 
 
 def log_seconds(path):
-    """CPU seconds of one ngspice log: the value of its last 'Total analysis time' line."""
+    """CPU seconds of one ngspice log: the value of its last 'ngspice CPU time' line."""
     value = None
     for line in Path(path).read_text(errors="replace").splitlines():
-        if line.startswith("Total analysis time"):
+        if line.startswith("ngspice CPU time"):
             match = LINE.match(line)
             if not match:
                 raise TimesError(f"{path}: garbled line: {line!r}")
@@ -44,7 +45,7 @@ def log_seconds(path):
             if not value >= 0 or value == float("inf"):
                 raise TimesError(f"{path}: not a time: {line!r}")
     if value is None:
-        raise TimesError(f"{path}: no 'Total analysis time' line (does the deck end with rusage time?)")
+        raise TimesError(f"{path}: no 'ngspice CPU time' line (does the deck end with tools/ngspice_cpu.sh?)")
     return value
 
 
@@ -75,7 +76,7 @@ def collect(spec, without=()):
 
 def table(benches):
     """Markdown table: one row a bench, CPU minutes of each corner's run, mismatch samples as a range."""
-    rows = ["| bench | runs | minutes a run | minutes in all |", "|---|---|---|---|"]
+    rows = ["| bench | runs | CPU minutes a run | CPU minutes in all |", "|---|---|---|---|"]
     total = 0.0
     for bench, runs in benches.items():
         if None in runs.values():

@@ -24,6 +24,7 @@ FIGURES = {
     "loop": ["pm_reg_min_deg", "pm_bias_min_deg", "pm_buf_min_deg", "pm_min_deg"],
     "settle": ["t_settle_us"],
     "startup": ["t_ready_us", "reset_to_zero_us"],
+    "top": ["fn_err_lsb", "range_settle_us"],
 }
 BEGIN, END = "<!-- crossings: begin -->", "<!-- crossings: end -->"
 

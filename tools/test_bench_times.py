@@ -16,7 +16,7 @@ def write(path, text):
 
 
 def line(seconds):
-    return f"Total analysis time (seconds) = {seconds}\n"
+    return f"ngspice CPU time (seconds) = {seconds}\n"
 
 
 class Known(unittest.TestCase):
@@ -83,14 +83,20 @@ class Fails(unittest.TestCase):
             write(f"{spec}/settle/tt/run.log", "no times here\n")
             code, err = self.run_main(spec)
             self.assertEqual(code, 1)
-            self.assertIn("rusage time", err)
+            self.assertIn("ngspice_cpu.sh", err)
 
     def test_garbled(self):
-        for bad in ("Total analysis time (seconds) = abc\n", "Total analysis time (seconds) = -3\n",
-                    "Total analysis time = 4\n", "Total analysis time (seconds) = nan\n"):
+        for bad in ("ngspice CPU time (seconds) = abc\n", "ngspice CPU time (seconds) = -3\n",
+                    "ngspice CPU time = 4\n", "ngspice CPU time (seconds) = nan\n"):
             with tempfile.TemporaryDirectory() as spec:
                 write(f"{spec}/settle/tt/run.log", bad)
                 self.assertEqual(self.run_main(spec)[0], 1, bad)
+
+    def test_elapsed_time_is_not_cpu_time(self):
+        # ngspice's own rusage line gives elapsed time: a log with only that line has no CPU time
+        with tempfile.TemporaryDirectory() as spec:
+            write(f"{spec}/settle/tt/run.log", "Total analysis time (seconds) = 12.0\n")
+            self.assertEqual(self.run_main(spec)[0], 1)
 
     def test_run_without_log(self):
         with tempfile.TemporaryDirectory() as spec:

@@ -92,6 +92,12 @@ module duidac_stim (
 
     assign {rng_s, code_s} = mem[idx];
 
+    // report each entry as it reaches the logic, flushed so that a log shows the run's progress
+    always @(idx) if (n > 0) begin
+        $display("duidac_stim: entry %0d of %0d (%03h) at %0.3f us", idx, n, mem[idx], $realtime / 1000.0);
+        $fflush();
+    end
+
     duidac_logic u_logic (
         .clk  (clk),
         .rst_n(rst_n),

@@ -26,6 +26,10 @@ or empty file, a line that is not one hex word and a word above 1FF stop the sim
 stops Icarus but not ngspice, so each build also runs the .vvp once alone with +check_codes, and the build
 fails there. ngspice lowers the case of the .vvp's path, so code files have lower-case names.
 
+The sequencer prints each entry as it reaches the logic, flushed at once, so that a bench's log shows how far
+it has run (`duidac_stim: entry 12 of 36 (11f) at 91.002 us`). `make sim` prints these lines from both halves
+of the top bench while they run (tools/progress.py), then the table.
+
 ## Loop bench (loop.sp)
 
 The loop bench takes eight operating points: codes 0 and 255, both ranges, and vcm of 0.65 and 0.9 V, changed
@@ -165,18 +169,41 @@ fs_err_high_pct, the model's full scale against the whole DAC's as a share of th
 
 The clocked benches use KLU. With ngspice's default sparse solver a fast_hot run of the settle bench spent
 141 of its 246 CPU seconds factoring the matrix (23 ms an iteration against 1.2 ms at tt), and KLU took 3 s for
-the same run, with the same figures. The settle bench sets xtrtol=7, which raises trtol from the
-1 that ngspice sets for a circuit with XSPICE devices and saves 38 to 41 % of the time points. With it it ran
-through at the three corners and the six crossings with the same figures, and without it the extracted array
-stopped it at ss, 1.08 V, -20 C, bcs (doc/failures.md, 45 and 46). The top, supply and startup benches keep
-ngspice's trtol: with the revised bias, xtrtol=7 stopped the startup bench at its reset during operation
-(doc/failures.md, 53).
+the same run, with the same figures. The loop bench uses KLU too: at tt it halves the bench's time, most of
+which is its eight operating points, and reads the same margins to 1e-7.
+
+ngspice lowers trtol from 7 to 1 for a circuit with XSPICE devices, and `set xtrtol=7` raises it again. The
+settle bench sets xtrtol=7, which saves 38 to 41 % of its time points; with it it ran through at the three
+corners and the six crossings with the same figures, and without it the extracted array stopped it at ss,
+1.08 V, -20 C, bcs (doc/failures.md, 45 and 46). The top and supply benches set xtrtol=7 with steps of at most
+200 ns, which takes 55 % of the time points of ngspice's own trtol. With 500 ns steps xtrtol=7 stopped both top
+halves at slow_cold at a rising clock edge (design review R4). benches/halves.sh reruns a half that stops with
+"timestep too small" at ngspice's own trtol and keeps the first attempt's log beside it, so that every half
+gives its figures and the stop is on record (doc/failures.md, 54 and 55). The startup bench keeps ngspice's
+trtol: xtrtol=7 stopped it at its reset during operation (doc/failures.md, 53).
 
 The static-code benches (linearity, the array bench and the model's block run, through
 benches/static_codes.inc) start from the DC operating point at full supply, with a nodeset of r and vbn and
-straight gmin stepping as in the loop bench, and hold code 0 for 30 us before the first step. A supply ramp
+straight gmin stepping as in the loop bench, and hold code 0 for 10 us before the first step. A supply ramp
 there stopped ngspice at three fixed moments of the power-up at slow_cold (doc/failures.md, 49), and
-power-up is the startup bench's case.
+power-up is the startup bench's case. Each later state is held 4 us: against the former 10 us the cells read
+the same within 0.00004 LSB at tt, the check codes within 0.0008 LSB, at 23 % fewer time points.
+
+## Linearity bench (linearity.sh)
+
+The linearity bench is a short command around benches/linearity.sp. At a corner it runs both ranges, and
+tools/linearity.py reads DNL and INL in each. A mismatch sample runs the low range alone, since the samples
+feed only the inl rows, which read that range; the script tells a sample by the mismatch model sections in
+the header that signoff hands it. `LIN_RANGES=2` runs both ranges in every run (make model-records, which
+reads both ranges of each sample).
+
+## Bench times
+
+Every deck ends with `rusage time` and a shell line that runs tools/ngspice_cpu.sh, which prints the CPU time
+of the ngspice process ("ngspice CPU time (seconds) = ..."). ngspice's own figure ("Total analysis time") is
+elapsed time, which a loaded machine stretches. tools/bench_times.py adds up the CPU lines of a run's logs
+into the README's table. The command benches export ROOT, which signoff substitutes in a deck bench, so that
+the shell line finds the script.
 
 ## Logic and flow benches (logic.sh, flow.sh)
 

@@ -422,3 +422,42 @@ run where a figure came out, but did not land, for the reason in item 49.
     Hand runs with it went through at the three sign-off corners (t_ready_us 35.356 at tt, 34.263 at
     slow_cold, 36.682 at fast_hot) and at the six crossings, and took about as long as the xtrtol runs on
     the loaded machine.
+
+## CI within two cores
+
+54. **The stop of design review R4 is a NaN in the Newton solution that no shorter step clears.** Three
+    attempts on 6e3b9e9's circuit (schematic blocks, extracted array), each a hand run of one deck:
+    - Attempt 1, options at the startup bench's stop (tt, xtrtol=7: "timestep too small ... cause
+      unrecorded" at 420.0015 us, rst_n falling through 0.89 V with code 255 in the high range). In the
+      last accepted point no node had jumped. `itl4=50` stopped at the same point, so the Newton
+      iteration limit is not the cause; `abstol=1e-10` stopped earlier (19.69 us); `maxord=1` ran through
+      at 3.8 times the time; trapezoidal integration ran through, with t_ready 0.16 us from the bench's,
+      but the top bench with trap and xtrtol=7 then stopped in both halves at tt (99.004 us, cause
+      unrecorded; 192.004 us, trouble with node vdd), so trap is no fix.
+    - Attempt 2, a short case: the top deck's first microseconds at reltol 1e-3 stop 3.66 ns after the
+      first rising clock edge (item 36), in 30 s. With ngspice's debug output every retry of that step
+      reports "non-convergence, node vdd is nan": the Newton solution is NaN, and it stays NaN down to a
+      step of 6.25e-19 s, an eighth of delmin (5e-18 s), so the run stops. The step that fails is the
+      one after the logic's output ramps start, while the kit output buffers switch. With the logic's
+      dac_bridges replaced by PWL sources with the same 2 ns ramps the run stopped at the same time, so
+      the XSPICE bridges are not the cause. With only the range ramp, or only the cells' ramps, it ran.
+    - Attempt 3, the devices. With the eleven rppd resistors (the kit's r3_cmc model) replaced by plain
+      resistors of their nominal value the short case ran through, and so did the startup bench at
+      xtrtol=7 and the top bench's high half at slow_cold at xtrtol=7 (both stop with rppd). But the
+      short case also ran through with only Rz replaced, and with every rppd but Rz replaced; one rppd
+      alone stepped to +/-20 V in 1 ps, or swept to +/-40 V, gave no NaN; and `show all` just before the
+      stop found no NaN in any device. The stop moves or vanishes with any change to the step sequence,
+      so the device whose evaluation first returns NaN is not isolated.
+    Cause, as far as found: at a large step a Newton iterate reaches a point where a model returns NaN,
+    and every retry, however short its step, is NaN too, so the run cannot continue. The device is not
+    found; the rppd resistors are the strongest suspect. Fix in the benches: item 55.
+55. **xtrtol=7 with 500 ns steps stopped the top bench at slow_cold.** Hand runs of the top halves at
+    xtrtol=7 on 6e3b9e9's circuit: tt and fast_hot ran through at 54 to 55 % of the time points of
+    ngspice's own trtol, fn_err_lsb within 0.00004 LSB (0.009173 against 0.009148 at tt, 0.016702 against
+    0.016667 at fast_hot) and range_settle_us within 0.18 us; at slow_cold both halves stopped with
+    "trouble with node vdd" at 82.0 and 185.0 us, each at the start of a rising clock edge after the
+    range wait, where the step had grown to 500 ns. With steps of at most 200 ns (or 100 ns) the high
+    half at slow_cold ran through at 5,820 time points against 10,590. Fix: the top and supply benches
+    run at xtrtol=7 with 200 ns steps, and benches/halves.sh reruns a half that still stops at ngspice's
+    own trtol, keeping the stopped attempt's log, so that no half is lost to a stop and each stop is
+    on record.
