@@ -55,11 +55,11 @@ layout-png: $(LAYOUT_GDS)
 # The halves' logs show each code entry as it reaches the logic; the table follows at the end
 SIM_DIR := build/sim
 sim: cosim
-	@rm -rf $(SIM_DIR); mkdir -p $(SIM_DIR)
+	@rm -rf $(SIM_DIR) $(SIM_DIR).txt; mkdir -p $(dir $(SIM_DIR))
 	@echo "sim: top bench at tt, two halves side by side (36 and 38 code entries); progress from $(SIM_DIR)"
-	@$(SIGNOFF) sim signoff/duidac.toml top --corner tt --samples 0 --out $(SIM_DIR) > $(SIM_DIR)/table.txt 2>&1 & \
+	@$(SIGNOFF) sim signoff/duidac.toml top --corner tt --samples 0 --out $(SIM_DIR) > $(SIM_DIR).txt 2>&1 & \
 	  pid=$$!; $(PYTHON) tools/progress.py '$(SIM_DIR)/spec/top/tt/top_*.log' $$pid; \
-	  wait $$pid; status=$$?; cat $(SIM_DIR)/table.txt; exit $$status
+	  wait $$pid; status=$$?; cat $(SIM_DIR).txt; exit $$status
 
 test:
 	bash tests/resolution.sh

@@ -26,17 +26,18 @@ for half in "$first" "$second"; do
   eval "rc_$half=\$?"
 done
 
-# Rerun a stopped half at ngspice's own trtol for XSPICE circuits (1): every stop seen so far sat at
-# xtrtol=7 and went through at 1 (doc/failures.md, 54 and 55). The first attempt's log is kept.
+# Rerun a stopped half as the bench ran before xtrtol=7: ngspice's own trtol for XSPICE circuits (1) and
+# steps of at most 500 ns (doc/failures.md, 54 and 55). The first attempt's log is kept.
 rerun=""
 for half in "$first" "$second"; do
   if stopped "${bench}_$half.log"; then
     mv "${bench}_$half.log" "${bench}_${half}_xtrtol7.log"
     sed -n 's/^\(doAnalyses: TRAN: *Timestep too small; time = [^,]*\).*/\1/p' "${bench}_${half}_xtrtol7.log" | head -1 \
       | sed "s/^/$bench: half $half stopped at xtrtol=7: /"
-    sed -e 's/^set xtrtol=7$/set xtrtol=1/' -e "s#^\.include whole_dac\.inc#.include $root/benches/whole_dac.inc#" \
+    sed -e '/^set xtrtol=7$/d' -e 's/^\(tran .* 0 \)200n$/\1500n/' \
+      -e "s#^\.include whole_dac\.inc#.include $root/benches/whole_dac.inc#" \
       "$root/benches/${bench}_$half.sp" > "${bench}_${half}_trtol1.sp"
-    echo "$bench: half $half rerun at ngspice's own trtol"
+    echo "$bench: half $half rerun at ngspice's own trtol and 500 ns steps"
     ngspice -b "${bench}_${half}_trtol1.sp" > "${bench}_$half.log" 2>&1 &
     eval "pid_$half=\$!"
     rerun="$rerun $half"

@@ -212,7 +212,15 @@ runs are `signoff sim` runs of one bench.
        the settle and startup benches run through everywhere with the same figures (t_settle_us within
        0.0034 us, t_ready_us within 0.011 us), and now run with it; the top bench runs through at five of
        the nine and stops within 4 ns of a rising clock edge at ss_hv_cold, ff_lv_cold, ss_lv_cold_bcs and
-       ff_hv_hot_wcs, so the top and supply benches keep ngspice's trtol. Still open.
+       ff_hv_hot_wcs, so the top and supply benches keep ngspice's trtol.
+       The stop found further (doc/failures.md, 54, three attempts on 6e3b9e9): every retry of the failing
+       step has a NaN Newton solution, so no shorter step clears it; the XSPICE bridges are not the cause
+       (PWL sources with the same ramps stop the same way), and with the kit's rppd resistors replaced by
+       plain ones three cases that stop ran through, but the device whose evaluation first gives NaN is not
+       isolated. Steps of at most 200 ns remove the stop at slow_cold (doc/failures.md, 55): the top and
+       supply benches now run at xtrtol=7 with them, and benches/halves.sh reruns a half that still
+       stops at ngspice's own trtol, which the crossing ss_hv_cold needed for both top halves (86.0 and
+       194.0 us). Still open: the device.
    * - R7
      - minor
      - A CI run took about 41 minutes on 8 cores: the top bench 21 to 31 CPU-minutes a corner, and

@@ -451,13 +451,18 @@ run where a figure came out, but did not land, for the reason in item 49.
     Cause, as far as found: at a large step a Newton iterate reaches a point where a model returns NaN,
     and every retry, however short its step, is NaN too, so the run cannot continue. The device is not
     found; the rppd resistors are the strongest suspect. Fix in the benches: item 55.
-55. **xtrtol=7 with 500 ns steps stopped the top bench at slow_cold.** Hand runs of the top halves at
-    xtrtol=7 on 6e3b9e9's circuit: tt and fast_hot ran through at 54 to 55 % of the time points of
-    ngspice's own trtol, fn_err_lsb within 0.00004 LSB (0.009173 against 0.009148 at tt, 0.016702 against
-    0.016667 at fast_hot) and range_settle_us within 0.18 us; at slow_cold both halves stopped with
-    "trouble with node vdd" at 82.0 and 185.0 us, each at the start of a rising clock edge after the
-    range wait, where the step had grown to 500 ns. With steps of at most 200 ns (or 100 ns) the high
-    half at slow_cold ran through at 5,820 time points against 10,590. Fix: the top and supply benches
-    run at xtrtol=7 with 200 ns steps, and benches/halves.sh reruns a half that still stops at ngspice's
-    own trtol, keeping the stopped attempt's log, so that no half is lost to a stop and each stop is
-    on record.
+55. **xtrtol=7 with 500 ns steps stopped the top bench at slow_cold; with 200 ns steps it still stops now
+    and then.** Hand runs of the top halves at xtrtol=7 on 6e3b9e9's circuit: tt and fast_hot ran through
+    at 54 to 55 % of the time points of ngspice's own trtol, fn_err_lsb within 0.00004 LSB (0.009173
+    against 0.009148 at tt, 0.016702 against 0.016667 at fast_hot) and range_settle_us within 0.18 us; at
+    slow_cold both halves stopped with "trouble with node vdd" at 82.0 and 185.0 us, each at the start of
+    a rising clock edge after the range wait, where the step had grown to 500 ns. With steps of at most
+    200 ns (or 100 ns) both slow_cold halves ran through (5,820 time points against 10,590 in the high
+    half; fn_err_lsb 0.008236 against 0.008356). But in the CI run of f3aa68f the low half at tt stopped
+    at 213.004 us, and at the crossings (`make crossings`, top bench) the low half at ff_hv_hot_wcs
+    stopped and both halves at ss_hv_cold stopped at xtrtol=7 (86.0 and 194.0 us) and again at ngspice's
+    own trtol with 200 ns steps (91.0 and 214.0 us). Fix: the top and supply benches run at xtrtol=7
+    with 200 ns steps, and benches/halves.sh reruns a half that stops as the bench ran before, at
+    ngspice's own trtol with 500 ns steps, keeping the stopped attempt's log; a half that stops again
+    fails the bench. The saving is smaller than the time points promise, since a rerun costs a whole
+    half.
