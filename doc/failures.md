@@ -465,4 +465,6 @@ run where a figure came out, but did not land, for the reason in item 49.
     with 200 ns steps, and benches/halves.sh reruns a half that stops as the bench ran before, at
     ngspice's own trtol with 500 ns steps, keeping the stopped attempt's log; a half that stops again
     fails the bench. The saving is smaller than the time points promise, since a rerun costs a whole
-    half.
+    half. The script first echoed ngspice's own stop message, and signoff voided the run for it (top at
+    ff_hv_hot_wcs, whose rerun had given fn_err_lsb 0.008036); it now says where the half stopped in its
+    own words.
