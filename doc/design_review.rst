@@ -11,7 +11,9 @@ one loop-bench run at fast_hot) added B6 to B10. A review of the revised bias's 
 built found faults on floating bottom-plate leakage, kick overshoot, the settling of psl, r's headroom at
 fast_hot, noise near the loop's crossover and the pf diode's size; its record was lost with the first
 build (doc/failures.md, 49), and B6 to B10 come from the review of the built circuit, which checked those
-topics again. The rows below hold those that have a run so far. Figures name
+topics again. A review of the power-down mode, the drawn macro and CI within two cores added P1 to P5:
+P1 and P2 (power-down) have no run yet, since the mode is not built, and P3 and P5 belong to the drawn
+macro. The rows below hold those that have a run so far. Figures name
 their run and say whether the array was its schematic or its extracted layout; the other blocks are always
 schematics with estimated wire loads. "CI run of 0eb701e" is `.ci/run` in a clean clone of that commit; hand
 runs are `signoff sim` runs of one bench.
@@ -366,6 +368,20 @@ runs are `signoff sim` runs of one bench.
      - Rows F10 and F11 quoted F1's result; doc/failures.md numbered 15 and 16 twice.
      - Each row names its own run; the notes are numbered once.
      - This table and doc/failures.md.
+   * - P4
+     - serious
+     - CI on two cores: the whole of `.ci/run` took 173 CPU-minutes on 8 cores at 81bfc3f, about 90 minutes
+       on 2 against CI's hard limit of 120, and power-down and the drawn macro add about 100 CPU-minutes.
+     - A table of CPU-minutes per bench (every deck prints its ngspice process's CPU time), and measured
+       cuts: the linearity bench's mismatch samples run the low range alone (only the inl rows read
+       them); static codes are held 4 us instead of 10; the loop bench uses KLU; the top and supply
+       benches run at xtrtol=7 with 200 ns steps and rerun a stopped half as before (R4,
+       doc/failures.md 55). No row, corner, sample or fault was dropped.
+     - Two-core runs (`taskset`, clean clone, empty HOME): cf6a9bb, before any cut, 101.5 minutes and 197.5
+       CPU-minutes, SIGNOFF PASS; f3aa68f, with the cuts, 74.1 minutes and 141.9 CPU-minutes, every row
+       met but the top bench's typical run voided by signoff for echoing ngspice's stop message (fixed
+       in 78fa35c). Not met yet: 120 CPU-minutes. The top bench takes 67 of the 131 ngspice CPU-minutes,
+       14 of them for one rerun half at tt (the README's table of bench times).
    * - L1
      - serious
      - A first cut of the drawn array (not in this repository) read its full scale 5 % low at tt and 19 %

@@ -24,14 +24,18 @@ def alive(pid):
 
 
 def new_lines(pattern, offsets):
-    """Entry lines added to the matching files since the last call, as (name, line)."""
+    """Entry lines added to the matching files since the last call, as (name, line).
+
+    Offsets are kept by inode: a log that a bench renames (a half rerun) is not read again from its start,
+    and the new log under the old name is read from its own start."""
     found = []
     for path in sorted(glob.glob(pattern)):
         try:
             with open(path, errors="replace") as f:
-                f.seek(offsets.get(path, 0))
+                inode = os.fstat(f.fileno()).st_ino
+                f.seek(offsets.get(inode, 0))
                 text = f.read()
-                offsets[path] = f.tell()
+                offsets[inode] = f.tell()
         except OSError:
             continue
         name = os.path.splitext(os.path.basename(path))[0]

@@ -31,12 +31,12 @@ From `signoff run signoff/duidac.toml` (verdict: PASS), with the array extracted
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.009148 | LSB | tt | 0.009148 | 0.009148 | met on the schematic |
-| Main function at every corner: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.016667 | LSB | fast_hot | 0.008356 | 0.016667 | met on the schematic |
-| \|DNL\|, low range (4 uA), extracted array | at most 0.5 | 0.009308 | LSB | fast_hot | 0.00568 | 0.009308 | met on the schematic |
-| \|DNL\|, high range (16 uA), extracted array | at most 0.5 | 0.017702 | LSB | fast_hot | 0.00627 | 0.017702 | met on the schematic |
-| \|INL\|, low range, every sample of a fixed-seed 30-sample mismatch run, slow corner, 1.08 V, -20 C | at most 1 | 0.30703 | LSB | slow_cold sample 20 | 0.080801 | 0.30703 | met on the schematic |
-| \|INL\| at most 0.5 LSB over the same 30-sample run (stretch) | at most 0.5 | 0.30703 | LSB | slow_cold sample 20 | 0.080801 | 0.30703 | met on the schematic (stretch) |
+| Main function at typical: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.009165 | LSB | tt | 0.009165 | 0.009165 | met on the schematic |
+| Main function at every corner: worst settled-code error from the end-point line, both ranges, whole DAC with its logic | at most 0.5 | 0.016694 | LSB | fast_hot | 0.008236 | 0.016694 | met on the schematic |
+| \|DNL\|, low range (4 uA), extracted array | at most 0.5 | 0.009304 | LSB | fast_hot | 0.005648 | 0.009304 | met on the schematic |
+| \|DNL\|, high range (16 uA), extracted array | at most 0.5 | 0.017699 | LSB | fast_hot | 0.00633 | 0.017699 | met on the schematic |
+| \|INL\|, low range, every sample of a fixed-seed 30-sample mismatch run, slow corner, 1.08 V, -20 C | at most 1 | 0.30705 | LSB | slow_cold sample 20 | 0.080856 | 0.30705 | met on the schematic |
+| \|INL\| at most 0.5 LSB over the same 30-sample run (stretch) | at most 0.5 | 0.30705 | LSB | slow_cold sample 20 | 0.080856 | 0.30705 | met on the schematic (stretch) |
 | Full-scale change as output and dump node move from 0.65 to 0.9 V, low range | at most 0.5 | 0.040414 | LSB | fast_hot | 0.011707 | 0.040414 | met on the schematic |
 | Full-scale change as output and dump node move from 0.65 to 0.9 V, high range | at most 0.5 | 0.07977 | LSB | fast_hot | 0.011818 | 0.07977 | met on the schematic |
 | Full-scale ratio of the high range to the low range, output at 0.75 V | at least 3.96, at most 4.04 | 3.9957 |  | slow_cold | 3.9957 | 3.999 | met on the schematic |
@@ -44,8 +44,8 @@ From `signoff run signoff/duidac.toml` (verdict: PASS), with the array extracted
 | Supply current less the current steered to the output or the dump node, worst code, high range | at most 40 | 29.235 | uA | tt | 29.235 | 29.235 | met on the schematic |
 | Worst phase margin of every feedback loop of the IP (the dump-node regulator, the bias replica loop and any other), at codes 0 and 255, both ranges, vcm 0.65 and 0.9 V | at least 45 | 67.65 | deg | fast_hot | 67.65 | 72.72 | met on the schematic |
 | From the end of a 10 us supply ramp, with the reference present and the logic in reset, to the output within 0.5 LSB of its final current and the dump node within 10 mV of vcm; worst of codes 0 and 255 and of a clock that starts late | at most 100 | 36.682 | us | fast_hot | 34.263 | 36.682 | met on the schematic |
-| \|Model full-scale current minus transistors'\|, low range, as a share of the transistors' | at most 1 | 2.8e-05 | % | tt | 2.8e-05 | 2.8e-05 | met on the schematic |
-| \|Model full-scale current minus transistors'\|, high range, as a share of the transistors' | at most 1 | 1.5e-05 | % | tt | 1.5e-05 | 1.5e-05 | met on the schematic |
+| \|Model full-scale current minus transistors'\|, low range, as a share of the transistors' | at most 1 | 3.5e-05 | % | tt | 3.5e-05 | 3.5e-05 | met on the schematic |
+| \|Model full-scale current minus transistors'\|, high range, as a share of the transistors' | at most 1 | 2.6e-05 | % | tt | 2.6e-05 | 2.6e-05 | met on the schematic |
 | Failures of the self-checking logic bench and of the reset test that fails on any unknown output | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Violations after detailed routing of the logic in the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 398.71 | ns | tt | 398.71 | 398.71 | met |
@@ -55,7 +55,7 @@ From `signoff run signoff/dac_array.toml` (verdict: PASS): DRC, LVS and extracti
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| \|DNL\| of the extracted array alone, worst of both ranges' unit currents, every corner | at most 0.5 | 0.017702 | LSB | fast_hot | 0.00664 | 0.017702 | met |
+| \|DNL\| of the extracted array alone, worst of both ranges' unit currents, every corner | at most 0.5 | 0.017699 | LSB | fast_hot | 0.006662 | 0.017699 | met |
 
 <!-- results: end -->
 
@@ -102,42 +102,36 @@ At the former bias the same figures were 77 and 23 pA/sqrt(Hz) at 1 kHz, 1.3 and
 0.52 % low and 81 us of start-up (design review B1, R3 and R5). At ss, 1.08 V, 85 C, a crossing, the psrr bench
 reads 0.044 and 0.065 LSB/mV (hand run, design review B6).
 
-The figures above are from a CI run (`.ci/run` in a clean clone of commit 6e3b9e9, empty HOME), which took 35.0
-minutes on this machine's 8 cores, 220 CPU-minutes of user time, with other runs sharing the machine for part
-of it. It ended SIGNOFF PASS for both configurations, with every row met, the four planted faults caught (two
-in circuits, one in the layout, one in the logic) and the 249 measurement tests passed. The model bench reads
-the model's full scale within 0.000028 % (low range) and 0.000015 % (high range) of a whole-DAC transistor run
-at tt; the logic bench ran 26,862 checks and the reset test 462 with no failure; the routed logic has no
-violation, 398.7 ns of setup slack and 0.115 ns of hold slack (doc/flow.md). That CI time is over the
-120 CPU-minutes that a two-core machine allows, and is not yet cut.
+The figures above are from a CI run (`.ci/run` in a clean clone of commit 78fa35c, empty HOME, under
+`taskset -c 0,1`: two cores). It took 76.8 minutes and 151.3 CPU-minutes of user time, and ended SIGNOFF PASS
+for both configurations with every row met, the four planted faults caught and the 250 measurement tests
+passed. Before the cuts of doc/benches.md (the linearity samples in the low range alone, 4 us static-code
+holds, KLU in the loop bench, xtrtol=7 with 200 ns steps in the top and supply benches), the same two-core
+run of cf6a9bb took 101.5 minutes and 197.5 CPU-minutes. **CI is not yet within its budget of 120
+CPU-minutes** (design review P4); the two-core wall time is near its 75-minute limit. The top bench takes 69
+of the 140 ngspice CPU-minutes, 14 of them for its low half at tt, which stops at xtrtol=7 and reruns
+(doc/failures.md, 55).
 
-Time of each bench's runs in the CI run of 6e3b9e9, as ngspice's `rusage time` line that ends each deck
-reports it ("Total analysis time"; `python3 tools/bench_times.py without=logic,flow build/signoff/duidac/spec
-README.md` writes the table). The logic bench (Icarus, about 2 s) and the flow bench (OpenROAD, about 1.5
-minutes of wall time on 2 cores) run no ngspice. The runs shared the machine's 8 cores, one ngspice thread
-each, so ngspice's figure includes time spent waiting for a core: read it as the share of the run, not as pure
-CPU time. The top and supply benches run as two halves side by side (benches/halves.sh), and a run's time is
-the sum of both. The static-code benches (linearity, array, the model's block run) and the compliance bench
-start from the DC operating point (doc/failures.md, 49). The settle bench runs with xtrtol=7; the top, supply
-and startup benches keep ngspice's own trtol (doc/failures.md, 45 and 53). The model bench's time is that of
-its two ngspice runs, which run side by side. The 256-code supply sweep (`make supply-full`, not in CI, 5 ns
-clock edges, schematic array, former bias) took about 73 CPU-minutes (doc/supply_full.md).
+CPU time of each bench's runs in that CI run, as each deck prints it through tools/ngspice_cpu.sh
+(`python3 tools/bench_times.py without=logic,flow build/signoff/duidac/spec README.md` writes the table). The
+logic bench (Icarus) and the flow bench (OpenROAD) run no ngspice. A stopped top half's time is counted with
+its rerun.
 
 <!-- times: begin -->
 
-| bench | runs | minutes a run | minutes in all |
+| bench | runs | CPU minutes a run | CPU minutes in all |
 |---|---|---|---|
-| compliance | 3 | fast_hot 1.1; slow_cold 1.0; tt 1.1 | 3.2 |
+| compliance | 3 | fast_hot 0.7; slow_cold 0.6; tt 0.7 | 2.0 |
 | flow | 1 | no ngspice run | |
-| linearity | 33 | fast_hot 2.9; slow_cold 3.9; tt 3.5; 30 samples 1.5 to 3.9 | 82.9 |
+| linearity | 33 | fast_hot 0.7; slow_cold 1.0; tt 0.8; 30 samples 0.5 to 0.8 | 20.7 |
 | logic | 1 | no ngspice run | |
-| loop | 3 | fast_hot 7.4; slow_cold 8.2; tt 9.3 | 25.0 |
-| model | 1 | tt 3.1 | 3.1 |
-| settle | 3 | fast_hot 3.1; slow_cold 2.4; tt 2.7 | 8.2 |
-| startup | 3 | fast_hot 5.5; slow_cold 6.4; tt 7.4 | 19.3 |
-| supply | 1 | tt 20.3 | 20.3 |
-| top | 3 | fast_hot 52.1; slow_cold 53.1; tt 52.3 | 157.5 |
-| all | 50 | | 319.5 |
+| loop | 3 | fast_hot 4.2; slow_cold 4.3; tt 3.6 | 12.1 |
+| model | 1 | tt 2.4 | 2.4 |
+| settle | 3 | fast_hot 2.1; slow_cold 2.0; tt 2.0 | 6.1 |
+| startup | 3 | fast_hot 5.1; slow_cold 6.1; tt 5.9 | 17.1 |
+| supply | 1 | tt 10.3 | 10.3 |
+| top | 3 | fast_hot 17.9; slow_cold 18.8; tt 32.2 | 68.9 |
+| all | 50 | | 139.6 |
 
 <!-- times: end -->
 
@@ -146,7 +140,8 @@ clock edges, schematic array, former bias) took about 73 CPU-minutes (doc/supply
 Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Icarus Verilog, KLayout, OpenROAD
 and Yosys with OpenROAD-flow-scripts under FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT, and `signoff`):
 
-- `make sim` runs the whole DAC with its logic at typical (the top bench) and prints its table.
+- `make sim` runs the whole DAC with its logic at typical (the top bench), shows each half's code entries as
+  they reach the logic, and prints its table (32 CPU-minutes at tt in the CI run of 78fa35c, two ngspice runs side by side and one rerun).
 - `make check` builds the logic's co-simulation and the drawn array's GDS (`make layout`), then runs the
   measurement code's tests beside `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
@@ -175,7 +170,8 @@ rising clock edge, half a period before the cells take the code registered with 
 - `rtl/duidac_model.sv`: the real-number model of the analog core (doc/circuits.md). Its parameters come from a
   block run at the corner of the run (tools/model_params.py), and the model bench (benches/model.sh) compares
   its full scale with a whole-DAC transistor run. `make model-records` runs it through all 256 codes in both
-  ranges for each of 30 mismatch samples of the linearity bench.
+  ranges for each of 30 mismatch samples of the linearity bench, run in both ranges for it (CI's samples run
+  the low range alone).
 - `flow/`: the logic through the kit's stock OpenROAD flow (config.mk, constraint.sdc, flow.tcl, report.tcl);
   `make flow` runs it into build/flow, and the flow bench (benches/flow.sh) also times the routed design at the
   slow and fast Liberty corners with 5 % derates (doc/flow.md).
@@ -184,7 +180,8 @@ rising clock edge, half a period before the cells take the code registered with 
   `make logic` runs the first two (benches/logic.sh).
 - `benches/`: plain ngspice decks, one a bench. The top and supply benches are two decks each (top_high.sp and
   top_low.sp, supply_a.sp and supply_b.sp) with the set-up they share in whole_dac.inc; benches/halves.sh runs
-  a bench's two halves side by side. The linearity bench and the array bench (the drawn array alone, fed by
+  a bench's two halves side by side and reruns a half that stops. benches/linearity.sh runs the linearity
+  bench. The linearity bench and the array bench (the drawn array alone, fed by
   the IP's bias, level stages and regulator) share their static code states in static_codes.inc. `benches/cosim/`: the logic's co-simulation (d_cosim with Icarus) and the
   code sequences.
 - `tools/`: measurement code (INL and DNL, main-function error, settling, per-code supply average, phase margin,

@@ -21,10 +21,28 @@ The tables below are from the crossings run of commit f211957 (the revised bias,
 netlist in every bench). The compliance bench was run again on commit d3d8161, where it starts from its
 operating point, and the startup bench by hand with ngspice's own trtol, as it stands from commit 6e3b9e9. The
 tables are written by `python3 tools/crossings_table.py build/crossings doc/crossings.md` from those runs' logs.
-Every bench gave its figures and met its rows at every crossing. In the run of f211957 the compliance bench,
+Every bench in those runs gave its figures and met its rows at every crossing. In the run of f211957 the compliance bench,
 still on its supply ramp, stopped at ss_hv_cold during power-up (doc/failures.md, 49), and the startup bench at
 xtrtol=7 stopped at ff_lv_hot and ff_hv_hot_wcs 2 ns after rst_n falls in its reset during operation
 (doc/failures.md, 53).
+
+The top bench was run at the six crossings on the benches of f3aa68f (`signoff sim crossings/duidac.toml top`,
+xtrtol=7 with 200 ns steps, a stopped half rerun at ngspice's own trtol with 200 ns steps). It met the func
+rows at four crossings. At ff_hv_hot_wcs the low half stopped at xtrtol=7 (214.0 us) and its rerun gave
+fn_err_lsb 0.008036 and range_settle_us 14.526, but signoff voided the run because the script echoed
+ngspice's stop message (doc/failures.md, 55). At ss_hv_cold both halves stopped at xtrtol=7 (86.0 and
+194.0 us) and again in their reruns (91.0 and 214.0 us), and hand runs of both halves at the former
+settings (ngspice's own trtol, 500 ns steps) stopped both halves too (91.0 and 196.0 us): the top bench gives no figure there
+(design review R4, still open).
+
+| crossing | fn_err_lsb | range_settle_us | rows |
+|---|---|---|---|
+| ff_hv_hot_wcs | 0.008036 | 14.526 | func_tt, func not measured (the echoed stop message) |
+| ff_lv_cold | 0.00645 | 9.711 | func_tt, func met on the schematic |
+| ff_lv_hot | 0.017751 | 13.263 | func_tt, func met on the schematic |
+| ss_hv_cold | | | no figure: both halves stopped at every setting tried |
+| ss_lv_cold_bcs | 0.010167 | 9.697 | func_tt, func met on the schematic |
+| ss_lv_hot | 0.01467 | 13.674 | func_tt, func met on the schematic |
 
 <!-- crossings: begin -->
 

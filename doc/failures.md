@@ -461,7 +461,10 @@ run where a figure came out, but did not land, for the reason in item 49.
     half; fn_err_lsb 0.008236 against 0.008356). But in the CI run of f3aa68f the low half at tt stopped
     at 213.004 us, and at the crossings (`make crossings`, top bench) the low half at ff_hv_hot_wcs
     stopped and both halves at ss_hv_cold stopped at xtrtol=7 (86.0 and 194.0 us) and again at ngspice's
-    own trtol with 200 ns steps (91.0 and 214.0 us). Fix: the top and supply benches run at xtrtol=7
+    own trtol with 200 ns steps (91.0 and 214.0 us), and at the former settings, ngspice's own trtol with
+    500 ns steps, as well (91.0 and 196.0 us): at that crossing the top bench gives no figure. The tt low
+    half that stops with 200 ns steps ran through with 150 ns and with 250 ns steps (hand runs), so the
+    step limit moves the stops rather than removing them. Fix: the top and supply benches run at xtrtol=7
     with 200 ns steps, and benches/halves.sh reruns a half that stops as the bench ran before, at
     ngspice's own trtol with 500 ns steps, keeping the stopped attempt's log; a half that stops again
     fails the bench. The saving is smaller than the time points promise, since a rerun costs a whole
