@@ -380,7 +380,8 @@ runs are `signoff sim` runs of one bench.
      - Two-core runs (`taskset`, clean clone, empty HOME): cf6a9bb, before any cut, 101.5 minutes and 197.5
        CPU-minutes, SIGNOFF PASS; f3aa68f, with the cuts, 74.1 minutes and 141.9 CPU-minutes, every row
        met but the top bench's typical run voided by signoff for echoing ngspice's stop message (fixed
-       in 78fa35c). Not met yet: 120 CPU-minutes. The top bench takes 67 of the 131 ngspice CPU-minutes,
+       in 78fa35c); 78fa35c, 76.8 minutes and 151.3 CPU-minutes, SIGNOFF PASS for both configurations.
+       Not met yet: 120 CPU-minutes. The top bench takes 67 of the 131 ngspice CPU-minutes,
        14 of them for one rerun half at tt (the README's table of bench times).
    * - L1
      - serious
