@@ -38,6 +38,8 @@ for half in "$first" "$second"; do
     sed -e '/^set xtrtol=7$/d' -e 's/^\(tran .* 0 \)200n$/\1500n/' \
       -e "s#^\.include whole_dac\.inc#.include $root/benches/whole_dac.inc#" \
       "$root/benches/${bench}_$half.sp" > "${bench}_${half}_trtol1.sp"
+    grep -q '^tran .* 0 500n$' "${bench}_${half}_trtol1.sp" && ! grep -q '^set xtrtol' "${bench}_${half}_trtol1.sp" \
+      || { echo "$bench: the rerun deck of half $half lacks the former settings (${bench}_${half}_trtol1.sp)"; exit 1; }
     echo "$bench: half $half rerun at ngspice's own trtol and 500 ns steps"
     ngspice -b "${bench}_${half}_trtol1.sp" > "${bench}_$half.log" 2>&1 &
     eval "pid_$half=\$!"

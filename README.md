@@ -108,7 +108,7 @@ for both configurations with every row met, the four planted faults caught and t
 passed. Before the cuts of doc/benches.md (the linearity samples in the low range alone, 4 us static-code
 holds, KLU in the loop bench, xtrtol=7 with 200 ns steps in the top and supply benches), the same two-core
 run of cf6a9bb took 101.5 minutes and 197.5 CPU-minutes. **CI is not yet within its budget of 120
-CPU-minutes** (design review P4); the two-core wall time is near its 75-minute limit. The top bench takes 69
+CPU-minutes** (design review P4); the two-core wall time is 1.8 minutes over its 75-minute limit. The top bench takes 69
 of the 140 ngspice CPU-minutes, 14 of them for its low half at tt, which stops at xtrtol=7 and reruns
 (doc/failures.md, 55).
 

@@ -189,7 +189,8 @@ benches/static_codes.inc) start from the DC operating point at full supply, with
 straight gmin stepping as in the loop bench, and hold code 0 for 10 us before the first step. A supply ramp
 there stopped ngspice at three fixed moments of the power-up at slow_cold (doc/failures.md, 49), and
 power-up is the startup bench's case. Each later state is held 4 us: against the former 10 us the cells read
-the same within 0.00004 LSB at tt, the check codes within 0.0008 LSB, at 23 % fewer time points.
+the same within 0.00004 LSB at tt, the check codes within 0.0008 LSB, at 23 % fewer time points (hand run,
+extracted array).
 
 ## Linearity bench (linearity.sh)
 

@@ -452,7 +452,8 @@ run where a figure came out, but did not land, for the reason in item 49.
     and every retry, however short its step, is NaN too, so the run cannot continue. The device is not
     found; the rppd resistors are the strongest suspect. Fix in the benches: item 55.
 55. **xtrtol=7 with 500 ns steps stopped the top bench at slow_cold; with 200 ns steps it still stops now
-    and then.** Hand runs of the top halves at xtrtol=7 on 6e3b9e9's circuit: tt and fast_hot ran through
+    and then.** Hand runs of the top halves at xtrtol=7 on 6e3b9e9's circuit (extracted array, other blocks
+    schematic): tt and fast_hot ran through
     at 54 to 55 % of the time points of ngspice's own trtol, fn_err_lsb within 0.00004 LSB (0.009173
     against 0.009148 at tt, 0.016702 against 0.016667 at fast_hot) and range_settle_us within 0.18 us; at
     slow_cold both halves stopped with "trouble with node vdd" at 82.0 and 185.0 us, each at the start of
