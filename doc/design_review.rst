@@ -381,9 +381,9 @@ runs are `signoff sim` runs of one bench.
        CPU-minutes, SIGNOFF PASS; f3aa68f, with the cuts, 74.1 minutes and 141.9 CPU-minutes, every row
        met but the top bench's typical run voided by signoff for echoing ngspice's stop message (fixed
        in 78fa35c); 78fa35c, 76.8 minutes and 151.3 CPU-minutes, SIGNOFF PASS for both configurations.
-       Not met yet: 120 CPU-minutes. In the run of 78fa35c the top bench takes 69 of
-       the 140 ngspice CPU-minutes, 14 of them for one rerun half at tt (the README's table of bench
-       times), and the two-core wall time, 76.8 minutes, is 1.8 minutes over its 75.
+       On an idle machine, 00e977c: 69.5 minutes and 137.5 CPU-minutes, SIGNOFF PASS. Not met yet: 120
+       CPU-minutes. The top bench takes the largest share, 14 CPU-minutes of it for one rerun half at tt
+       (the README's table of bench times).
    * - L1
      - serious
      - A first cut of the drawn array (not in this repository) read its full scale 5 % low at tt and 19 %

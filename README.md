@@ -102,17 +102,18 @@ At the former bias the same figures were 77 and 23 pA/sqrt(Hz) at 1 kHz, 1.3 and
 0.52 % low and 81 us of start-up (design review B1, R3 and R5). At ss, 1.08 V, 85 C, a crossing, the psrr bench
 reads 0.044 and 0.065 LSB/mV (hand run, design review B6).
 
-The figures above are from a CI run (`.ci/run` in a clean clone of commit 78fa35c, empty HOME, under
-`taskset -c 0,1`: two cores). It took 76.8 minutes and 151.3 CPU-minutes of user time, and ended SIGNOFF PASS
-for both configurations with every row met, the four planted faults caught and the 250 measurement tests
-passed. Before the cuts of doc/benches.md (the linearity samples in the low range alone, 4 us static-code
-holds, KLU in the loop bench, xtrtol=7 with 200 ns steps in the top and supply benches), the same two-core
-run of cf6a9bb took 101.5 minutes and 197.5 CPU-minutes. **CI is not yet within its budget of 120
-CPU-minutes** (design review P4); the two-core wall time is 1.8 minutes over its 75-minute limit. The top bench takes 69
-of the 140 ngspice CPU-minutes, 14 of them for its low half at tt, which stops at xtrtol=7 and reruns
-(doc/failures.md, 55).
+The figures above are from a CI run (`.ci/run` in a clean clone of commit 00e977c, empty HOME, under
+`taskset -c 0,1`: two cores, with the rest of the machine idle). It took 69.5 minutes and 137.5 CPU-minutes
+of user time, and ended SIGNOFF PASS for both configurations with every row met, the four planted faults
+caught and the 250 measurement tests passed. The same run of 78fa35c, with other runs loading the machine's
+other cores, took 76.8 minutes and 151.3 CPU-minutes. Before the cuts of doc/benches.md (the linearity
+samples in the low range alone, 4 us static-code holds, KLU in the loop bench, xtrtol=7 with 200 ns steps in
+the top and supply benches), the two-core run of cf6a9bb took 101.5 minutes and 197.5 CPU-minutes. **CI is
+not yet within its budget of 120 CPU-minutes** (design review P4); the two-core wall time is within 75
+minutes on an idle machine, with little margin. The top bench takes the largest share, a part of it for its
+low half at tt, which stops at xtrtol=7 and reruns (doc/failures.md, 55).
 
-CPU time of each bench's runs in that CI run, as each deck prints it through tools/ngspice_cpu.sh
+CPU time of each bench's runs in the CI run of 00e977c, as each deck prints it through tools/ngspice_cpu.sh
 (`python3 tools/bench_times.py without=logic,flow build/signoff/duidac/spec README.md` writes the table). The
 logic bench (Icarus) and the flow bench (OpenROAD) run no ngspice. A stopped top half's time is counted with
 its rerun.
@@ -121,17 +122,17 @@ its rerun.
 
 | bench | runs | CPU minutes a run | CPU minutes in all |
 |---|---|---|---|
-| compliance | 3 | fast_hot 0.7; slow_cold 0.6; tt 0.7 | 2.0 |
+| compliance | 3 | fast_hot 0.7; slow_cold 0.8; tt 0.6 | 2.1 |
 | flow | 1 | no ngspice run | |
-| linearity | 33 | fast_hot 0.7; slow_cold 1.0; tt 0.8; 30 samples 0.5 to 0.8 | 20.7 |
+| linearity | 33 | fast_hot 0.9; slow_cold 1.2; tt 0.9; 30 samples 0.5 to 0.7 | 21.2 |
 | logic | 1 | no ngspice run | |
-| loop | 3 | fast_hot 4.2; slow_cold 4.3; tt 3.6 | 12.1 |
-| model | 1 | tt 2.4 | 2.4 |
-| settle | 3 | fast_hot 2.1; slow_cold 2.0; tt 2.0 | 6.1 |
-| startup | 3 | fast_hot 5.1; slow_cold 6.1; tt 5.9 | 17.1 |
-| supply | 1 | tt 10.3 | 10.3 |
-| top | 3 | fast_hot 17.9; slow_cold 18.8; tt 32.2 | 68.9 |
-| all | 50 | | 139.6 |
+| loop | 3 | fast_hot 3.6; slow_cold 3.6; tt 3.2 | 10.4 |
+| model | 1 | tt 2.0 | 2.0 |
+| settle | 3 | fast_hot 1.7; slow_cold 1.6; tt 1.6 | 4.9 |
+| startup | 3 | fast_hot 4.2; slow_cold 5.4; tt 5.2 | 14.8 |
+| supply | 1 | tt 9.2 | 9.2 |
+| top | 3 | fast_hot 15.7; slow_cold 17.4; tt 29.4 | 62.6 |
+| all | 50 | | 127.1 |
 
 <!-- times: end -->
 
@@ -141,7 +142,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Icar
 and Yosys with OpenROAD-flow-scripts under FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT, and `signoff`):
 
 - `make sim` runs the whole DAC with its logic at typical (the top bench), shows each half's code entries as
-  they reach the logic, and prints its table (32 CPU-minutes at tt in the CI run of 78fa35c, two ngspice runs side by side and one rerun).
+  they reach the logic, and prints its table (about half an hour of CPU at tt in the CI runs of 78fa35c and 00e977c: two ngspice runs side by side and one rerun).
 - `make check` builds the logic's co-simulation and the drawn array's GDS (`make layout`), then runs the
   measurement code's tests beside `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
