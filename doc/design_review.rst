@@ -382,7 +382,7 @@ runs are `signoff sim` runs of one bench.
        met but the top bench's typical run voided by signoff for echoing ngspice's stop message (fixed
        in 78fa35c); 78fa35c, 76.8 minutes and 151.3 CPU-minutes, SIGNOFF PASS for both configurations.
        On an idle machine, 00e977c: 69.5 minutes and 137.5 CPU-minutes, SIGNOFF PASS. Not met yet: 120
-       CPU-minutes. The top bench takes the largest share, 14 CPU-minutes of it for one rerun half at tt
+       CPU-minutes. The top bench takes 62.6 of the 127.1 ngspice CPU-minutes, 12.1 of them for one rerun half at tt
        (the README's table of bench times).
    * - L1
      - serious
